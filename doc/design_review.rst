@@ -1,0 +1,237 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  -  Review findings and how they are closed
+.. ---------------------------------------------------------------------------
+
+==========================
+FENCOL design review table
+==========================
+
+1. Scope
+========
+
+The plan was broken by reviewers who had only the specification and the plan.
+Three rounds are kept here: the review of the original plan (R), a second
+review of the plan by reading (C), and a review of the plan as changed for
+the write strobe, the refresh one-shot, the DAC control, the comparator clock
+and the input buffers (N). Figures quoted as "tt" come from ``signoff sim``
+runs on the schematic at the typical corner unless stated otherwise.
+
+2. Findings of the first review
+===============================
+
+The table below gives each finding, its failing case, its severity, the fix
+as built and the run that exercises it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R1
+     - A long storage device next to the bitline returns its channel charge
+       after the pulse, so N = 10 reads 12.
+     - serious
+     - The 0.42 x 0.15 um access device sits next to the bitline as a cascode
+       and the 0.42 x 4 um storage device sits next to ground with a static
+       gate (``fencol_cell``).
+     - ``bitline_step`` prints ``tail_high_mv`` and ``tail_low_mv``, the
+       bitline movement after the wordline falls at both end levels;
+       ``column`` converts 0 to 16.
+   * - R2
+     - A stored zero's internal node charges from the floating bitline, up to
+       0.4 count for a word of stored zeros.
+     - serious
+     - REF opens every RWL and RWL_R for about 1 ns in cycle 1 while the
+       bitlines are held, from a one-shot in ``fencol_pulse``.
+     - ``column`` runs the word FFFF over a template of eight stored zeros as
+       the first operation after a write, and reads back every stored zero.
+   * - R3
+     - A pfet threshold detector trips near VDD - 0.85 V, far outside the
+       swing window.
+     - serious
+     - Timing bitline T with four read stacks on about C_R / 7.5 trips a
+       footed inverter; the trip is latched and ends PULSE.
+     - ``pulse_trip`` prints ``trip_level_mv``, ``r_swing_mv`` and
+       ``pulse_ns`` at every corner; project row ``r_swing``.
+   * - R4
+     - A transmission gate has a dead band near 1 V at ss_cold, so V_ref is
+       7 to 14% low.
+     - serious
+     - The plates and R, A and B are switched by pfet_01v8_lvt devices
+       (0.35 um long, scaled with their capacitor) whose nodes never fall
+       below VDD - 0.7 V.
+     - ``pulse_trip`` prints ``vref_error_pct`` (sampled V_ref against the
+       swing of R at isolation) at every corner; project row ``vref_error``.
+   * - R5
+     - The reference was isolated on the edge that may end the pulse, so a
+       late or stuck trip reads high with no flag.
+     - serious
+     - SAMP falls on the falling edge of cycle 4, half a cycle after EVAL;
+       the logic samples TRIP when EVAL falls and sets ERR when it is low.
+     - ``tests/test_trip_guard.py`` applies ``tests/faults/no_trip.patch``
+       (a deliberate test bug) to a copy and expects ``trip_error`` = 1;
+       project row ``trip_error`` holds 0 at every corner.
+   * - R6
+     - Long devices on RWL gave 10 to 17 pJ an operation.
+     - serious
+     - Only the near-minimum access gates load the wordlines, and the row
+       driver stages are minimum size.
+     - ``column`` prints ``energy_pj`` (row energy).
+   * - R7
+     - N = 0 with five low decisions gives -1, shown as 31.
+     - moderate
+     - The logic clamps the code at 0.
+     - ``tests/test_sar_rtl.py`` forces a wrong last decision at N = 0;
+       ``column`` converts 0.
+   * - R8
+     - Comparator polarity not pinned, so N = 16 walks down.
+     - moderate
+     - inp = B, inn = A in ``fencol_core``; DEC high means N above the
+       threshold.
+     - ``column`` at N = 0 and N = 16.
+   * - R9
+     - The pulse was sized at ss_cold, but fs_hot has the lowest read current.
+     - moderate
+     - The pulse must end within 6 ns at fs_hot.
+     - ``pulse_trip`` at fs_hot prints ``pulse_ns``.
+   * - R10
+     - Plate parasitics add 0.04 to 0.08 count to each capacitor's weight.
+     - moderate
+     - Switches are scaled with their capacitor and the balance capacitor on
+       R absorbs the parasitics of R; the plate-m parasitic is carried as an
+       explicit capacitor in ``fencol_cdac``.
+     - ``column`` at every corner. The model is not built yet.
+   * - R11
+     - Decisions 4 and 5 have no redundancy.
+     - moderate
+     - No redundancy is claimed there; steps 4 and 5 get a full half cycle
+       of settling.
+     - ``column`` and ``tests/test_sar_rtl.py``.
+   * - R12
+     - The read stack leaves saturation with both gates at VDD.
+     - moderate
+     - The access device is a cascode.
+     - ``bitline_step`` prints ``step_mv`` from VDD and ``step_low_mv`` from
+       VDD - 0.55 V.
+   * - R13
+     - A 16 um2 unit floor forces C_R above 1 pF.
+     - minor
+     - u is one 3.39 x 3.39 um MIM, about 25 fF.
+     - Arithmetic only.
+
+3. Findings of the second review
+================================
+
+The second review read the plan and found two cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - C1
+     - WWL was WEN AND WSEL with no timing. With WEN held high over a
+       template load, a late WSEL fall lets row i take row i+1's data, and
+       no flag shows it.
+     - serious
+     - The logic registers WEN, WSEL and WDATA on the rising edge and copies
+       WSEL and WDATA on the falling edge. The core sees WEN_C = WEN_Q AND
+       NOT CLK, WSEL_C = WSEL_Q AND WSEL_W and WDATA_C = WDATA_W, so a write
+       wordline is open only in the low half of the cycle and its data and
+       select are held half a cycle past its close.
+     - ``column`` loads the template 5555 with WEN held high for 16 cycles
+       (alternating data) and reads every row back (row ``readback``);
+       ``tests/test_sar_rtl.py`` checks that one wordline is open at a time
+       and that WDATA_C never moves while one is open.
+   * - C2
+     - No configuration checks DRC and LVS of the drawn array, so an array
+       with a spacing error still passes every row.
+     - serious
+     - Not built yet: the array is not drawn. Once it is, ``fencol_array``
+       gets a configuration of kind analog of its own with one short bench
+       on the extracted array.
+     - Listed in ``signoff/pending`` as ``array_layout``.
+
+4. Findings of the review of the changed plan
+=============================================
+
+The changed plan was given to a fresh reviewer with the specification alone.
+Its findings and their closure are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - N1
+     - If WSEL_W copied the pins rather than WSEL_Q, a bench moving WSEL
+       1 ns after the edge would write no row at all.
+     - moderate
+     - WSEL_W and WDATA_W copy WSEL_Q and WDATA_Q and are reset.
+     - ``tests/test_sar_rtl.py``; ``column`` readback.
+   * - N2
+     - WEN_C, WSEL_C and WDATA_C move on the same falling edge, so the next
+       row opens on the old data for about 0.1 ns.
+     - minor
+     - The claim was reworded: the wordline opens with its data; the cell
+       ends on the new data because the line stays open for 5 ns.
+     - ``column`` readback of the alternating template.
+   * - N3
+     - The wordline and refresh energy line of 1.2 pJ does not hold.
+     - moderate
+     - Row driver stages were cut to minimum size and the refresh chain to
+       three stages.
+     - ``column`` ``energy_pj``.
+   * - N4
+     - The trip inverter draws crowbar current for about 80 ns after the
+       trip, up to 5 pJ at ff_hot.
+     - moderate
+     - The trip inverter is footed, and the foot opens once TRIP is latched.
+     - ``column`` ``energy_pj``; ``pulse_trip`` at ff_hot.
+   * - N5
+     - The read current drops 2 to 3% from VDD to VDD - 0.65 V, not 1%.
+     - moderate
+     - The budget is taken as 3%; the resulting error is about 0.06 count
+       at N = 8.
+     - ``bitline_step`` ``step_mv`` against ``step_low_mv``.
+   * - N6
+     - At ff_hot the trip leaves about 190 ps of loop delay inside the 0.65 V
+       swing window.
+     - moderate
+     - T's capacitor was cut so that T falls about 1.9 times faster than R.
+     - ``pulse_trip`` ``r_swing_mv`` at every corner.
+   * - N7
+     - The whole column bench costs about 45 CPU minutes a corner.
+     - moderate
+     - Measured: 16 minutes at tt for 33 operations and 24 writes. Corners
+       run in parallel in ``signoff run``.
+     - CI run time in the README.
+   * - N8
+     - The kind-analog configuration for the array names no bench.
+     - moderate
+     - Not built yet, with the array layout.
+     - ``array_layout`` in ``signoff/pending``.
+   * - N9
+     - START and WEN on the same idle edge is undefined.
+     - minor
+     - START wins and the write is dropped.
+     - ``tests/test_sar_rtl.py``.
+   * - N10
+     - The logic's own energy (about 77 flops) is left out of the energy row.
+     - minor
+     - The energy row covers the analog core, which is what the column bench
+       measures from its supply; the logic's energy will come from the
+       flow's power report and be stated apart.
+     - Not built yet (logic flow).

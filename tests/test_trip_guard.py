@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# test_trip_guard.py  -  ERR rises when the trip never ends the pulse
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PATCH = ROOT / "tests" / "faults" / "no_trip.patch"
+COPIED = ("spice", "benches", "signoff", "rtl", "tools")
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", text)}
+
+
+def test_stuck_trip_sets_err(tmp_path):
+    for folder in COPIED:
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "rtl" / "fencol_sar.vvp", tmp_path / "build" / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True)
+
+    run = subprocess.run(["signoff", "sim", "signoff/fencol.toml", "pulse_trip", "--corner", "tt"],
+                         cwd=tmp_path, capture_output=True, text=True, timeout=900)
+    assert run.returncode == 0, run.stdout + run.stderr
+    printed = figures(run.stdout)
+    assert "trip_error" in printed, run.stdout
+    assert printed["trip_error"] == pytest.approx(1.0, abs=0.05)
