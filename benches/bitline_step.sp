@@ -39,23 +39,24 @@ xbin7  in7_r  in7   vdd 0 fencol_inbuf
 xbinx  inx_r  inx   vdd 0 fencol_inbuf
 
 * pulse generator and row drivers
+* Only row 7 is written, as the logic writes one row a cycle.
 xpulse eval pre_b rfsh pulse ref trip vdd 0 fencol_pulse
-xrow0  pulse ref inx vdd wen rwl0  rwlr0  wwl0  vdd 0 fencol_rowdrv
-xrow1  pulse ref inx vdd wen rwl1  rwlr1  wwl1  vdd 0 fencol_rowdrv
-xrow2  pulse ref inx vdd wen rwl2  rwlr2  wwl2  vdd 0 fencol_rowdrv
-xrow3  pulse ref inx vdd wen rwl3  rwlr3  wwl3  vdd 0 fencol_rowdrv
-xrow4  pulse ref inx vdd wen rwl4  rwlr4  wwl4  vdd 0 fencol_rowdrv
-xrow5  pulse ref inx vdd wen rwl5  rwlr5  wwl5  vdd 0 fencol_rowdrv
-xrow6  pulse ref inx vdd wen rwl6  rwlr6  wwl6  vdd 0 fencol_rowdrv
+xrow0  pulse ref inx 0 wen rwl0  rwlr0  wwl0  vdd 0 fencol_rowdrv
+xrow1  pulse ref inx 0 wen rwl1  rwlr1  wwl1  vdd 0 fencol_rowdrv
+xrow2  pulse ref inx 0 wen rwl2  rwlr2  wwl2  vdd 0 fencol_rowdrv
+xrow3  pulse ref inx 0 wen rwl3  rwlr3  wwl3  vdd 0 fencol_rowdrv
+xrow4  pulse ref inx 0 wen rwl4  rwlr4  wwl4  vdd 0 fencol_rowdrv
+xrow5  pulse ref inx 0 wen rwl5  rwlr5  wwl5  vdd 0 fencol_rowdrv
+xrow6  pulse ref inx 0 wen rwl6  rwlr6  wwl6  vdd 0 fencol_rowdrv
 xrow7  pulse ref in7 vdd wen rwl7  rwlr7  wwl7  vdd 0 fencol_rowdrv
-xrow8  pulse ref inx vdd wen rwl8  rwlr8  wwl8  vdd 0 fencol_rowdrv
-xrow9  pulse ref inx vdd wen rwl9  rwlr9  wwl9  vdd 0 fencol_rowdrv
-xrow10 pulse ref inx vdd wen rwl10 rwlr10 wwl10 vdd 0 fencol_rowdrv
-xrow11 pulse ref inx vdd wen rwl11 rwlr11 wwl11 vdd 0 fencol_rowdrv
-xrow12 pulse ref inx vdd wen rwl12 rwlr12 wwl12 vdd 0 fencol_rowdrv
-xrow13 pulse ref inx vdd wen rwl13 rwlr13 wwl13 vdd 0 fencol_rowdrv
-xrow14 pulse ref inx vdd wen rwl14 rwlr14 wwl14 vdd 0 fencol_rowdrv
-xrow15 pulse ref inx vdd wen rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
+xrow8  pulse ref inx 0 wen rwl8  rwlr8  wwl8  vdd 0 fencol_rowdrv
+xrow9  pulse ref inx 0 wen rwl9  rwlr9  wwl9  vdd 0 fencol_rowdrv
+xrow10 pulse ref inx 0 wen rwl10 rwlr10 wwl10 vdd 0 fencol_rowdrv
+xrow11 pulse ref inx 0 wen rwl11 rwlr11 wwl11 vdd 0 fencol_rowdrv
+xrow12 pulse ref inx 0 wen rwl12 rwlr12 wwl12 vdd 0 fencol_rowdrv
+xrow13 pulse ref inx 0 wen rwl13 rwlr13 wwl13 vdd 0 fencol_rowdrv
+xrow14 pulse ref inx 0 wen rwl14 rwlr14 wwl14 vdd 0 fencol_rowdrv
+xrow15 pulse ref inx 0 wen rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 
 * column with its precharge and bitline load
 xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -63,24 +64,32 @@ xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 + wbl wblb a rblb vdd 0 fencol_array
 xpre pre_b wdata a b r rblb wbl wblb vdd 0 fencol_precharge
 * the DAC's switch junctions and the comparator's gate load stay on a
+* The DAC samples as in an operation, with R held where a full-scale pulse
+* leaves it, so its off share switches leak into A as they do in the column.
 xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
+vrlow rlow 0 {vdd-0.55}
+rrlow rlow r 2k
 cin a 0 15f
 
 .tran 0.2n 120n
 
 * step from VDD and its tail
+* The step is read as the wordline falls, and the tail up to 20 ns later. The
+* tail holds the charge after the pulse and, at hot corners, the leakage of
+* the DAC's off share switches into A.
 .meas tran a_before     find v(a) at=59n
 .meas tran a_fall1      find v(a) when v(rwl7)='vdd/2' fall=2
 .meas tran a_end1       find v(a) at=79n
-.meas tran step_mv      param='(a_before-a_end1)*1000'
+.meas tran step_mv      param='(a_before-a_fall1)*1000'
 .meas tran tail_high_mv param='(a_fall1-a_end1)*1000'
 
 * same row from the lowest level
 .meas tran a_low        find v(a) at=99n
 .meas tran a_fall2      find v(a) when v(rwl7)='vdd/2' fall=4
 .meas tran a_end2       find v(a) at=119n
-.meas tran step_low_mv  param='(a_low-a_end2)*1000'
+.meas tran step_low_mv  param='(a_low-a_fall2)*1000'
 .meas tran tail_low_mv  param='(a_fall2-a_end2)*1000'
+.meas tran step_droop_pct param='(1-step_low_mv/step_mv)*100'
 .meas tran pulse_width  trig v(pulse) val='vdd/2' rise=1 targ v(pulse) val='vdd/2' fall=1
 .meas tran pulse_ns     param='pulse_width*1e9'
 .meas tran ref_width    trig v(ref) val='vdd/2' rise=1 targ v(ref) val='vdd/2' fall=1

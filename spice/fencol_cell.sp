@@ -7,7 +7,7 @@
 xpu_q  q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-up ratio 1 in W/L, about 0.4 in current, so writes win easily
 xpd_q  q  qb vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cell ratio 2.4 for hold margin with every RWL open
+* cell ratio 2.4 against the write access device, for hold and read margin
 xpu_qb qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_qb qb q  vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -16,7 +16,7 @@ xprblb rblb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 
 xca a vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
 xcb b vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
 * balance capacitor, makes C_R = 32 u together with the reference capacitors and R's parasitics
-xcr r vss sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10
+xcr r vss sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
 
 * write driver, static on both write bitlines
 xw1n wdata_b wdata vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -19,6 +19,7 @@ PERIOD = 10.0          # ns, 100 MHz
 SETUP = 2.0            # ns after the rising edge at which inputs move
 EDGE = 0.15            # ns, input edges
 OP_CYCLES = 10
+ISOLATED = 38.0      # ns after the start edge: plate m has opened and injected into R
 ROWS = 16
 
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
@@ -192,8 +193,8 @@ def deck(full=True):
             f".meas tran r_iso find v(xcore.r) when v(xcore.samp_i)='vdd/2' fall=1 from={t0:g}n",
             f".meas tran a_iso find v(xcore.a) when v(xcore.samp_i)='vdd/2' fall=1 from={t0:g}n",
             f".meas tran b_iso find v(xcore.b) when v(xcore.samp_i)='vdd/2' fall=1 from={t0:g}n",
-            f".meas tran p0_iso find v(xcore.xcdac.p0) when v(xcore.samp_i)='vdd/2' fall=1 from={t0:g}n",
-            f".meas tran m0_iso find v(xcore.xcdac.m0) when v(xcore.samp_i)='vdd/2' fall=1 from={t0:g}n",
+            f".meas tran p0_iso find v(xcore.xcdac.p0) at={t0 + ISOLATED:g}n",
+            f".meas tran m0_iso find v(xcore.xcdac.m0) at={t0 + ISOLATED:g}n",
             ".meas tran trip_level_mv param='trip_level*1000'",
             ".meas tran r_swing_mv param='(vdd-r_iso)*1000'",
             ".meas tran a_swing_mv param='(b_iso-a_iso)*1000'",

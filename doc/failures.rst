@@ -1,0 +1,79 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  -  Design failures met, their causes and fixes
+.. ---------------------------------------------------------------------------
+
+======================
+FENCOL design failures
+======================
+
+Each entry gives what failed, why, and what was changed. Figures are from
+``signoff sim`` on the schematic.
+
+1. Energy above the limit in the first column run
+=================================================
+
+The first ``column`` run at tt took 11.6 pJ in its costliest operation, above
+the 10 pJ of the specification. A supply split of one operation showed
+2.5 pJ in the row drivers, 2.8 pJ in precharge (including the refresh current
+through the precharge devices), 2.7 pJ in the comparator and 1.4 pJ in the
+pulse generator. The row driver stages had been sized for a 64-column bank,
+the refresh chain gave a 1.5 ns REF, and the trip inverter drew crowbar
+current while T rested below its threshold for the rest of the operation.
+The row driver and timing wordline stages were cut to minimum devices, the
+refresh chain to three stages, the PULSE and REF drivers to 2/4 um, and the
+trip inverter was footed by a device that opens once the trip is latched.
+The second ``column`` run at tt took 9.09 pJ.
+
+2. Codes one count high from N = 6 up
+=====================================
+
+The first ``column`` run at tt read N + 1 for every N from 6 to 15. The
+sampled reference was 529 mV while A fell 577 mV at full scale, so C_R was
+about 9% above 32 u. R carries the junctions of sixteen replica stacks, six
+sampling switches and the precharge device, which came to about 130 fF
+against 70 fF estimated. The balance capacitor on R was cut from
+12.6 x 12.6 um to 11.1 x 11.1 um, and the second run converted every count
+exactly.
+
+3. Full-scale swing of R outside its window at sf_cold
+======================================================
+
+``pulse_trip`` gave a swing of R of 686 mV at sf_cold against 409 mV at
+fs_hot. The footed trip inverter's threshold follows the skew between the
+nfet and pfet, from 0.49 V at sf_cold to 0.80 V at fs_hot. T's capacitor was
+cut from 6.5 to 6.1 um so that T falls about 1.9 times faster than R, which
+centres the window.
+
+4. Logic unknown until the first clock edge
+===========================================
+
+In d_cosim, a reset held low from time zero is no event for Icarus, so every
+register stayed unknown (shown as 0 V, with SAMP low) until the first clock
+edge. The logic wrapper ORs a 20 ps power-on pulse into RST_N.
+
+5. Codes low at the cold corners and at fs_hot
+==============================================
+
+The first corner runs of ``column`` read N - 1 for N from 10 up at ss_cold,
+up to two counts low at fs_hot, and eight readback errors at fs_hot. Two
+causes were found with a scratch bench that prints the differential A - B
+before each comparison. The sampling switch on plate m (pfet_01v8_lvt,
+8 um for 8u) injected its channel charge onto the capacitor when it opened,
+which shrank V_ref by an amount that depends on its overdrive, so less at
+cold. At fs_hot the 0.35 um lvt share switches leak about 300 nA/um, and
+through them the VDD plates charged A and B discharged into the R plates
+during the evaluation and guard cycles, about 44 mV at full scale.
+Plate p now opens about 0.2 ns before plate m (bottom-plate sampling), and
+the share switches are 0.5 um long at half the width, which cuts their
+leakage about eightfold for a 1.5 ns settling time constant. The balance
+capacitor was then set again to 11.23 x 11.23 um. The scratch runs put the
+first threshold at 7.21 to 7.74 counts over the five corners against 7.5.
+
+6. Gain follows the capacitor corner
+====================================
+
+The remaining spread of the first threshold (7.21 at ff_hot with low
+capacitance, 7.74 at ss_cold with high capacitance) comes from the part of
+C_R that is not MIM: replica stack and switch junctions and wire, about 16%
+of C_R. The conversion stays within one count, but exact conversion at every
+corner needs this fraction cut or made to track the unit capacitor.

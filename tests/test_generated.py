@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------------------
+# test_generated.py  -  Committed netlists and decks match their generators
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import gen_column_bench  # noqa: E402
+import gen_netlists  # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["fencol_array", "fencol_replica", "fencol_core"])
+def test_netlist_matches_generator(name):
+    build = {"fencol_array": gen_netlists.array, "fencol_replica": gen_netlists.replica,
+             "fencol_core": gen_netlists.core}[name]
+    committed = (ROOT / "spice" / f"{name}.sp").read_text()
+    assert committed == "\n".join(build()) + "\n"
+
+
+@pytest.mark.parametrize("name,full", [("column", True), ("pulse_trip", False)])
+def test_deck_matches_generator(name, full):
+    committed = (ROOT / "benches" / f"{name}.sp").read_text()
+    assert committed == gen_column_bench.deck(full=full)
+
+
+def test_column_sequence_covers_every_count():
+    _, operations = gen_column_bench.sequence(full=True)
+    counts = {op["expect"] for op in operations if op["kind"] != "readback"}
+    assert counts == set(range(17))
+    readback = [op for op in operations if op["kind"] == "readback"]
+    assert sorted(op["word"] for op in readback) == [1 << row for row in range(16)]
+    assert operations[0]["kind"] == "stored_zero"
+
+
+def test_spread_word_picks_spread_rows():
+    word = gen_column_bench.spread_word(0xFFFF, 4, zeros_on=False)
+    assert word == 0x1111
+    with pytest.raises(ValueError):
+        gen_column_bench.spread_word(0x5555, 9)
