@@ -61,9 +61,10 @@ as built and the run that exercises it.
      - A transmission gate has a dead band near 1 V at ss_cold, so V_ref is
        7 to 14% low.
      - serious
-     - The plates and R, A and B are switched by pfet_01v8_lvt devices
-       (0.35 um long, scaled with their capacitor) whose nodes never fall
-       below VDD - 0.7 V.
+     - R, A, B and plate m are switched by pfet_01v8_lvt devices, scaled
+       with their capacitor: 0.35 um long for sampling and 0.5 um long for
+       sharing, to hold their leakage at fs_hot. Plate p opens before plate
+       m, and a half-size dummy takes up the plate-m switch's charge.
      - ``pulse_trip`` prints ``vref_error_pct`` (sampled V_ref against the
        swing of R at isolation) at every corner; project row ``vref_error``.
    * - R5
@@ -215,8 +216,8 @@ Its findings and their closure are listed below.
    * - N7
      - The whole column bench costs about 45 CPU minutes a corner.
      - moderate
-     - Measured: 16 minutes at tt for 33 operations and 24 writes. Corners
-       run in parallel in ``signoff run``.
+     - Measured: about 16 CPU minutes a corner for 33 operations and 24
+       writes; ``signoff run`` runs the five corners in parallel.
      - CI run time in the README.
    * - N8
      - The kind-analog configuration for the array names no bench.

@@ -77,3 +77,26 @@ capacitance, 7.74 at ss_cold with high capacitance) comes from the part of
 C_R that is not MIM: replica stack and switch junctions and wire, about 16%
 of C_R. The conversion stays within one count, but exact conversion at every
 corner needs this fraction cut or made to track the unit capacitor.
+
+7. Plate p lifted above VDD at fs_hot
+=====================================
+
+With plate p opened first, the plate-m sampling switch (8 um for 8u) still
+dumped its channel charge onto plate m and R, which jumped about 110 mV at
+fs_hot. The floating plate p followed to 1.675 V, 55 mV above VDD, where the
+lvt share switches on it conduct, and ``pulse_trip`` read the sampled
+reference 5.3% below the swing of R. A half-size dummy switch on each plate m
+now turns on as the sampling switch turns off, and the error is 1.5% at
+fs_hot and under 1% at the other corners.
+
+8. Share-switch leakage into A at the hot corners
+=================================================
+
+``bitline_step`` reads a one-row step 14% smaller at VDD - 0.55 V than from
+VDD at fs_hot, and 4% smaller at ff_hot, against 1.3 to 1.9% at tt and the
+cold corners. The stack is not the cause: the DAC's off share switches
+(pfet_01v8_lvt, 0.5 um) leak about 1 uA from the VDD plates into A while A is
+low. The conversion stays within one count at both corners, but the step
+droop row is listed as unmet. Cutting this leakage needs either an off gate
+above the plates' level or a switch arrangement that keeps the plates near
+A and B, which is left for the corner work.

@@ -26,7 +26,10 @@ def test_stuck_trip_sets_err(tmp_path):
 
     run = subprocess.run(["signoff", "sim", "signoff/fencol.toml", "pulse_trip", "--corner", "tt"],
                          cwd=tmp_path, capture_output=True, text=True, timeout=900)
-    assert run.returncode == 0, run.stdout + run.stderr
+    # the bug is meant to miss the pulse rows, so a nonzero exit is expected;
+    # a crash prints no figures and fails below
     printed = figures(run.stdout)
-    assert "trip_error" in printed, run.stdout
+    assert "trip_error" in printed, run.stdout + run.stderr
     assert printed["trip_error"] == pytest.approx(1.0, abs=0.05)
+    assert printed["op0_err"] > 1.5, run.stdout
+    assert "row trip_error, missed" in run.stdout, run.stdout
