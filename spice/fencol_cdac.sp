@@ -47,6 +47,7 @@ xnp5 neg_b5 neg5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * and B, and the time constant stays 1.5 ns against a 5 ns settling phase.
 
 * capacitor 0, 8u
+* unit u: 3.54 um square with the kit's edge growth, 25.1 fF
 xc0_0 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc0_1 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc0_2 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -55,16 +56,16 @@ xc0_4 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc0_5 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc0_6 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc0_7 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-* unit u: 3.54 um square with the kit's edge growth, 25.1 fF
-xsv0 p0 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * plate p only holds VDD and recharges in the idle cycles
-xsr0 m0 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=8.00 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsd0 m0 samp_d m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsv0 p0 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tracks R at ss_cold, where R sits at 1 V; its injected charge stays off the
 * capacitor because plate p is already open
-* The half-size dummy on plate m turns on as the switch turns off and takes up
-* its channel charge. Without it plate m jumps about 110 mV at fs_hot, which
-* lifts the floating plate p above VDD, where the share switches leak.
+xsr0 m0 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=8.00 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The half-size dummy on plate m turns on one gate delay before the switch
+* turns off and takes up its channel charge. Without it plate m jumps about
+* 110 mV at fs_hot, which lifts the floating plate p above VDD, where the
+* share switches leak.
+xsd0 m0 samp_d m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa0 p0 pos_b0 a vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb0 m0 pos_b0 b vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb0 p0 neg_b0 b vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -115,8 +116,8 @@ xpb4 p4 neg_b4 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145
 xma4 m4 neg_b4 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * capacitor 5, u/2
-xc5_0 p5 m5 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 * half unit: 2.5 um square, 12.5 fF
+xc5_0 p5 m5 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsv5 p5 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr5 m5 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsd5 m5 samp_d m5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

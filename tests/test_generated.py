@@ -12,10 +12,10 @@ import gen_column_bench  # noqa: E402
 import gen_netlists  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["fencol_array", "fencol_replica", "fencol_core"])
-def test_netlist_matches_generator(name):
-    build = {"fencol_array": gen_netlists.array, "fencol_replica": gen_netlists.replica,
-             "fencol_core": gen_netlists.core}[name]
+@pytest.mark.parametrize("name,build", [("fencol_array", gen_netlists.array),
+                                        ("fencol_replica", gen_netlists.replica),
+                                        ("fencol_core", gen_netlists.core)])
+def test_netlist_matches_generator(name, build):
     committed = (ROOT / "spice" / f"{name}.sp").read_text()
     assert committed == "\n".join(build()) + "\n"
 

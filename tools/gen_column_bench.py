@@ -19,7 +19,7 @@ PERIOD = 10.0          # ns, 100 MHz
 SETUP = 2.0            # ns after the rising edge at which inputs move
 EDGE = 0.15            # ns, input edges
 OP_CYCLES = 10
-ISOLATED = 38.0      # ns after the start edge: plate m has opened and injected into R
+ISOLATED = 3.8 * PERIOD  # after plate m opens in the guard cycle, before step 1
 ROWS = 16
 
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
