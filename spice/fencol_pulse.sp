@@ -7,8 +7,7 @@
 xwn1 twl_b pulse wn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
 xwn2 wn1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 xwp1 twl_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwn3 twl twl_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* four access gates on twl, a row driver's load doubled
+xwn3 twl twl_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four access gates on twl, a row driver's load doubled
 xwp3 twl twl_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * timing bitline stacks, the cell's read stack with its storage gate high
@@ -29,8 +28,7 @@ xtpre t pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2
 
 * trip inverter near VDD/2
 xin1 tlow t foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1260 pd=2.26 ps=1.14
-xip1 tlow t vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-* p/n of 1.5 with the foot in series puts the threshold near VDD/2 at tt
+xip1 tlow t vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ p/n of 1.5 with the foot in series puts the threshold near VDD/2 at tt
 xif1 foot armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.2436 pd=1.14 ps=2.26
 * The foot opens once the trip is latched, because T then rests just below the
 * threshold until the next precharge and would draw crowbar current.
@@ -60,8 +58,7 @@ xpn1 pulse_b eval pn1 vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.15 
 xpn2 pn1 held vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.15 as=0.29 pd=1.30 ps=2.58
 xpp1 pulse_b eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpp2 pulse_b held vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpn3 pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fanout of 33 wordline stages plus 150 um of wire, about 100 fF
+xpn3 pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of 33 wordline stages plus 150 um of wire, about 100 fF
 xpp3 pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * refresh delay chain, three slow inverters, about 0.6 ns at tt
@@ -77,8 +74,7 @@ xfn1 ref_b rfsh fn1 vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.15 pd
 xfn2 fn1 d3 vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.15 as=0.29 pd=1.30 ps=2.58
 xfp1 ref_b rfsh vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp2 ref_b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn3 ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same load as pulse
+xfn3 ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load as pulse
 xfp3 ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
