@@ -8,8 +8,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
+SAMPLES ?= 8
 
-.PHONY: all column test pytest signoff setup rtl netlists tables bench clean
+.PHONY: all column test pytest signoff setup rtl netlists tables bench column-mismatch clean
 
 all: column
 
@@ -49,6 +50,14 @@ signoff: setup rtl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+
+column-mismatch: setup rtl
+	signoff sim benches/column_mismatch.toml column_mismatch --corner tt --samples $(SAMPLES)
+	signoff sim benches/column_mismatch.toml column_mismatch --corner ss_cold --samples $(SAMPLES)
 
 # ---------------------------------------------------------------------------
 # Generated files

@@ -20,14 +20,15 @@ def test_netlist_matches_generator(name, build):
     assert committed == "\n".join(build()) + "\n"
 
 
-@pytest.mark.parametrize("name,full", [("column", True), ("pulse_trip", False)])
-def test_deck_matches_generator(name, full):
+@pytest.mark.parametrize("name,mode", [("column", "column"), ("pulse_trip", "pulse"),
+                                       ("column_mismatch", "mismatch")])
+def test_deck_matches_generator(name, mode):
     committed = (ROOT / "benches" / f"{name}.sp").read_text()
-    assert committed == gen_column_bench.deck(full=full)
+    assert committed == gen_column_bench.deck(mode)
 
 
 def test_column_sequence_covers_every_count():
-    _, operations = gen_column_bench.sequence(full=True)
+    _, operations = gen_column_bench.sequence("column")
     counts = {op["expect"] for op in operations if op["kind"] != "readback"}
     assert counts == set(range(17))
     readback = [op for op in operations if op["kind"] == "readback"]
@@ -40,3 +41,9 @@ def test_spread_word_picks_spread_rows():
     assert word == 0x1111
     with pytest.raises(ValueError):
         gen_column_bench.spread_word(0x5555, 9)
+
+
+def test_mismatch_sequence_keeps_the_named_counts():
+    _, operations = gen_column_bench.sequence("mismatch")
+    assert [op["expect"] for op in operations] == [8, 0, 7, 15, 16]
+    assert operations[0]["kind"] == "stored_zero"

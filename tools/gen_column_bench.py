@@ -10,6 +10,9 @@ count from 0 to 16 with the matching rows spread over the column, and prints
 one line of measures per operation for benches/column_post.py.
 benches/pulse_trip.sp writes all ones and runs one full-scale operation, for
 the trip level, the swing of R and the sampled reference.
+benches/column_mismatch.sp is the short deck for mismatch samples: the
+stored-zero word (count 8) and counts 0, 7, 15 and 16, with A minus B before
+the last decision at counts 8, 15 and 16 for benches/mismatch_post.py.
 Run it again after changing a sequence: python3 tools/gen_column_bench.py
 """
 from pathlib import Path
@@ -20,6 +23,7 @@ SETUP = 2.0            # ns after the rising edge at which inputs move
 EDGE = 0.15            # ns, input edges
 OP_CYCLES = 10
 ISOLATED = 3.8 * PERIOD  # after plate m opens in the guard cycle, before step 1
+LAST_DECISION = 8.45 * PERIOD  # 0.5 ns before the fifth comparator clock
 ROWS = 16
 
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
@@ -44,7 +48,7 @@ def spread_word(template, count, zeros_on=True):
     return word
 
 
-def sequence(full=True):
+def sequence(mode="column"):
     """Cycles as dicts of input levels, and the operations with their expected count."""
     cycles = []
     operations = []
@@ -66,9 +70,20 @@ def sequence(full=True):
     cycles.append({"rst": 1})
     cycles.append({"rst": 1})
     idle()
-    if not full:
+    if mode == "pulse":
         write(TEMPLATE_B, range(ROWS))
         operate(0xFFFF, TEMPLATE_B, "count")
+        idle(2)
+        return cycles, operations
+    if mode == "mismatch":
+        write(TEMPLATE_A, range(ROWS))
+        operate(0xFFFF, TEMPLATE_A, "stored_zero")
+        for count in (0, 7):
+            operate(spread_word(TEMPLATE_A, count), TEMPLATE_A, "count")
+        idle()
+        write(TEMPLATE_B, [r for r in range(ROWS) if not TEMPLATE_A >> r & 1])
+        for count in (15, 16):
+            operate(spread_word(TEMPLATE_B, count, zeros_on=False), TEMPLATE_B, "count")
         idle(2)
         return cycles, operations
     write(TEMPLATE_A, range(ROWS))
@@ -97,8 +112,16 @@ def pwl(levels):
     return f"pwl({text})"
 
 
-def deck(full=True):
-    cycles, operations = sequence(full)
+TITLES = {"column": ("FENCOL column, whole core with the SAR logic in d_cosim",
+                      "column.sp", "Write, read back and convert every count"),
+          "pulse": ("FENCOL read pulse, one full-scale operation with the SAR logic",
+                    "pulse_trip.sp", "Trip level, swing of R and sampled reference"),
+          "mismatch": ("FENCOL column, short conversion deck for mismatch samples",
+                       "column_mismatch.sp", "Counts 0, 7, 8, 15 and 16 with decision levels")}
+
+
+def deck(mode="column"):
+    cycles, operations = sequence(mode)
     stop = len(cycles) * PERIOD
     signals = {"rst_n": [0 if c.get("rst") else 1 for c in cycles],
                "start": [c.get("start", 0) for c in cycles],
@@ -113,10 +136,7 @@ def deck(full=True):
         signals[f"in_word{i}"] = [w >> i & 1 for w in words]
         signals[f"wsel{i}"] = [c.get("wsel", 0) >> i & 1 for c in cycles]
 
-    title, name, text = (("FENCOL column, whole core with the SAR logic in d_cosim",
-                          "column.sp", "Write, read back and convert every count") if full else
-                         ("FENCOL read pulse, one full-scale operation with the SAR logic",
-                          "pulse_trip.sp", "Trip level, swing of R and sampled reference"))
+    title, name, text = TITLES[mode]
     out = [title,
            "* " + "-" * 75,
            f"* {name}  -  {text}",
@@ -185,6 +205,19 @@ def deck(full=True):
         out.append(f".meas tran op{k}_done when v(done)='vdd/2' rise=1 from={t0:g}n")
         out.append(f".meas tran op{k}_start param='{t0:g}e-9'")
         out.append(f".meas tran op{k}_charge integ i(vdd) from={t0:g}n to={t0 + OP_CYCLES * PERIOD:g}n")
+    if mode == "mismatch":
+        out += ["",
+                "* B minus A just before the fifth decision, whose comparator clock falls",
+                "* at 8.5 cycles into the operation"]
+        for count in (8, 15, 16):
+            k = next(k for k, op in enumerate(operations) if op["expect"] == count)
+            t0 = operations[k]["start_cycle"] * PERIOD + PERIOD / 2
+            at = t0 + LAST_DECISION
+            out.append(f".meas tran last_a_{count} find v(xcore.a) at={at:g}n")
+            out.append(f".meas tran last_b_{count} find v(xcore.b) at={at:g}n")
+            out.append(f".meas tran last_ab_{count} param='last_b_{count}-last_a_{count}'")
+        out.append(".end")
+        return "\n".join(out) + "\n"
     full = max(range(len(operations)), key=lambda k: operations[k]["expect"])
     t0 = operations[full]["start_cycle"] * PERIOD + PERIOD / 2
     out += ["",
@@ -209,5 +242,5 @@ def deck(full=True):
 
 
 if __name__ == "__main__":
-    (ROOT / "benches" / "column.sp").write_text(deck(full=True))
-    (ROOT / "benches" / "pulse_trip.sp").write_text(deck(full=False))
+    for mode, (_, name, _) in TITLES.items():
+        (ROOT / "benches" / name).write_text(deck(mode))

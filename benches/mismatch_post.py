@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# mismatch_post.py  -  Codes and last-decision levels of one sample
+# ---------------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+from column_post import MeasureError, figures, read_operations
+
+LEVEL = re.compile(r"^\s*last_ab_(\d+)\s*=\s*(\S+)")
+COUNTS = (8, 15, 16)
+
+
+def read_levels(text):
+    """B minus A before the fifth decision, in volts, by count."""
+    levels = {}
+    for line in text.splitlines():
+        match = LEVEL.match(line)
+        if not match:
+            continue
+        count, value = int(match.group(1)), match.group(2)
+        try:
+            levels[count] = float(value)
+        except ValueError:
+            raise MeasureError(f"unparsed value in line: {line.strip()}") from None
+    missing = [count for count in COUNTS if count not in levels]
+    if missing:
+        raise MeasureError(f"no last-decision level at count {', '.join(map(str, missing))}")
+    return levels
+
+
+def margins(levels):
+    """Distance of each count from the fifth threshold, in counts.
+
+    Counts 15 and 16 take the same path to the fifth decision, whose threshold
+    is 15.5, so their levels differ by exactly one count at that decision's own
+    scale. An ideal column gives +0.5 at counts 8 and 16.
+    """
+    scale = levels[16] - levels[15]
+    if scale <= 0:
+        raise MeasureError(f"count 16 sits {scale * 1e3:.3f} mV from count 15, not above it")
+    return {"last_scale_mv": scale * 1e3,
+            "margin8_counts": levels[8] / scale,
+            "margin16_counts": levels[16] / scale}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("mismatch_post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        text = (Path(folder) / "run.log").read_text()
+        result = figures(read_operations(text), float(vdd))
+        result.update(margins(read_levels(text)))
+    except (OSError, ValueError, MeasureError) as problem:
+        print(f"mismatch_post: {problem}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
