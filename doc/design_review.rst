@@ -236,3 +236,42 @@ Its findings and their closure are listed below.
        measures from its supply; the logic's energy will come from the
        flow's power report and be stated apart.
      - Not built yet (logic flow).
+
+5. Findings of the review of the drawn array and corner work
+============================================================
+
+The plan for the drawn array, the corner repairs, the model and the logic was
+read by one fresh reviewer against the specification, the locked limits and
+the sign-off command's documentation, with the landed netlists in hand. The
+findings that bear on the array and the corners are listed below. F1 and F4
+belong to the model and are closed with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - F2
+     - ``fencol_cell`` held the ideal wire capacitors ``cq`` and ``cqb``, so
+       the array's LVS reference held 32 ideal elements and failed whatever
+       was drawn.
+     - serious
+     - The cell that the array instantiates holds devices only. The replica
+       instantiates a loaded copy with the estimated q and qb wire, written
+       by ``tools/gen_netlists.py`` from the same device lines.
+     - LVS of ``fencol_array`` in ``signoff run signoff/fencol_array.toml``;
+       ``tests/test_generated.py`` checks the loaded copy against its
+       generator.
+   * - F5
+     - About 207 CPU minutes of work after the array and the model, 26
+       minutes on eight packed cores before set-up, and a fault aimed at the
+       column reruns it at five corners.
+     - moderate
+     - Both configurations run at once, ``array_step`` holds one evaluation,
+       every fault is aimed at a short bench, and the README keeps a table
+       of each bench's CPU time from the run reports.
+     - CI's measured wall time in the README.
