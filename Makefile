@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
 
-.PHONY: all column test pytest signoff setup rtl netlists tables bench clean
+.PHONY: all column test pytest signoff setup rtl gds netlists tables bench clean
 
 all: column
 
@@ -30,6 +30,11 @@ build/rtl/fencol_sar.vvp: rtl/fencol_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+gds: build/gds/fencol_array.gds
+
+build/gds/fencol_array.gds: layout/fencol_array.py $(VENV)/.installed
+	$(PYTHON) layout/fencol_array.py $@
+
 # ---------------------------------------------------------------------------
 # Main job and tests
 # ---------------------------------------------------------------------------
@@ -40,15 +45,22 @@ column: setup rtl
 bench: setup rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: setup rtl pytest signoff
+test: setup rtl gds pytest signoff
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+# Both configurations run at once, each with its own log, and either failing
+# fails the target.
+signoff: setup rtl gds
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@mkdir -p build/logs
+	@signoff run signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
+	signoff run signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \
+	wait $$column; column_rc=$$?; wait $$array; array_rc=$$?; \
+	cat build/logs/fencol.log build/logs/fencol_array.log; \
+	test $$column_rc -eq 0 && test $$array_rc -eq 0
 
 # ---------------------------------------------------------------------------
 # Generated files

@@ -31,8 +31,8 @@ r2rblb rbl_s  rblb2  {rsource}
 * the top level. Curve A uses only the qb half of x1 and curve B only the q
 * half of x2, so under mismatch the pair is one sample cell built from
 * independently varied halves.
-x1 rwl wwl wbl wblb rbl1 rblb1 vdd 0 fencol_cell
-x2 rwl wwl wbl wblb rbl2 rblb2 vdd 0 fencol_cell
+x1 rwl wwl wbl wblb rbl1 rblb1 vdd 0 fencol_cell_loaded
+x2 rwl wwl wbl wblb rbl2 rblb2 vdd 0 fencol_cell_loaded
 
 * forcing sources
 vsweep sweep  0     0

@@ -35,8 +35,8 @@ vnoise noise 0 0
 * ---------------------------------------------------------------------------
 * Loop holding q low
 * ---------------------------------------------------------------------------
-x1 rwl wwl wbl wblb rbl1 rblb1 vdd 0 fencol_cell
-x2 rwl wwl wbl wblb rbl2 rblb2 vdd 0 fencol_cell
+x1 rwl wwl wbl wblb rbl1 rblb1 vdd 0 fencol_cell_loaded
+x2 rwl wwl wbl wblb rbl2 rblb2 vdd 0 fencol_cell_loaded
 
 e1buf  low_q   0       x2.q   0  1
 e1n    x1.q    low_q   noise  0  1
@@ -46,8 +46,8 @@ e2n    x2.qb   low_qb  noise  0  -1
 * ---------------------------------------------------------------------------
 * Loop holding q high
 * ---------------------------------------------------------------------------
-x3 rwl wwl wbl wblb rbl3 rblb3 vdd 0 fencol_cell
-x4 rwl wwl wbl wblb rbl4 rblb4 vdd 0 fencol_cell
+x3 rwl wwl wbl wblb rbl3 rblb3 vdd 0 fencol_cell_loaded
+x4 rwl wwl wbl wblb rbl4 rblb4 vdd 0 fencol_cell_loaded
 
 e3buf  high_q   0        x4.q   0  1
 e3n    x3.q     high_q   noise  0  -1

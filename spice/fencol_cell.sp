@@ -22,9 +22,4 @@ xrs_q  rmid_q  q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.12
 * read stack on qb
 xra_qb rblb rwl rmid_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
 xrs_qb rmid_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-
-* wire loads
-* q and qb: 1.5 um of metal1 inside the cell at 0.1 fF/um
-cq  q  vss 0.15f
-cqb qb vss 0.15f
 .ends fencol_cell

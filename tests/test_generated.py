@@ -13,6 +13,7 @@ import gen_netlists  # noqa: E402
 
 
 @pytest.mark.parametrize("name,build", [("fencol_array", gen_netlists.array),
+                                        ("fencol_cell_loaded", gen_netlists.loaded_cell),
                                         ("fencol_replica", gen_netlists.replica),
                                         ("fencol_core", gen_netlists.core)])
 def test_netlist_matches_generator(name, build):

@@ -2,10 +2,11 @@
 # ---------------------------------------------------------------------------
 # gen_netlists.py  -  Types out the regular FENCOL netlists
 # ---------------------------------------------------------------------------
-"""Writes spice/fencol_array.sp, fencol_replica.sp and fencol_core.sp.
+"""Writes spice/fencol_array.sp, fencol_cell_loaded.sp, fencol_replica.sp and fencol_core.sp.
 
 Only the repetition is generated; every device size lives in the hand-written
-leaf blocks. Run it again after changing a port list: python3 tools/gen_netlists.py
+leaf blocks. Run it again after changing a port list or a cell device:
+python3 tools/gen_netlists.py
 """
 from pathlib import Path
 
@@ -32,11 +33,30 @@ def array():
     for i in range(ROWS):
         lines.append(f"xcell{i} rwl{i} wwl{i} wbl wblb rbl rblb vdd vss fencol_cell")
     lines.append("")
-    lines.append("* wire loads")
-    lines.append("* four column wires, 16 rows of 5 um in metal2 at 0.12 fF/um")
-    for net in ("wbl", "wblb", "rbl", "rblb"):
-        lines.append(f"c{net} {net} vss 9.6f")
+    lines.append("* dummy rows below row 0 and above row 15")
+    lines.append("* Wordlines are tied to VSS; the bitline contacts are left open, as drawn.")
+    for name in ("bottom", "top"):
+        nets = " ".join(f"{net}_{name}" for net in ("wbl", "wblb", "rbl", "rblb"))
+        lines.append(f"xdummy_{name} vss vss {nets} vdd vss fencol_cell")
     lines.append(".ends fencol_array")
+    return lines
+
+
+def loaded_cell():
+    """Copies the hand-written cell and adds its estimated q and qb wire loads."""
+    source = (ROOT / "spice" / "fencol_cell.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(source) if line.startswith(".subckt fencol_cell "))
+    end = next(i for i, line in enumerate(source) if line.startswith(".ends"))
+    lines = banner("fencol_cell_loaded.sp", "Bitcell with estimated q and qb wire loads")
+    lines.append("* Devices copied from spice/fencol_cell.sp, which the drawn array uses.")
+    lines.append(source[start].replace("fencol_cell", "fencol_cell_loaded", 1))
+    lines.extend(source[start + 1:end])
+    lines.append("")
+    lines.append("* wire loads")
+    lines.append("* q and qb: 1.5 um of metal1 inside the cell at 0.1 fF/um")
+    lines.append("cq  q  vss 0.15f")
+    lines.append("cqb qb vss 0.15f")
+    lines.append(".ends fencol_cell_loaded")
     return lines
 
 
@@ -46,7 +66,7 @@ def replica():
     lines.append("")
     lines.append("* cells with the write port held open on a one")
     for i in range(ROWS):
-        lines.append(f"xcell{i} rwl{i} vdd vdd vss rbl rblb vdd vss fencol_cell")
+        lines.append(f"xcell{i} rwl{i} vdd vdd vss rbl rblb vdd vss fencol_cell_loaded")
     lines.append("")
     lines.append("* wire loads")
     lines.append("* two column wires, 16 rows of 5 um in metal2 at 0.12 fF/um")
@@ -96,7 +116,8 @@ def core():
 
 
 def main():
-    for name, build in (("fencol_array", array), ("fencol_replica", replica), ("fencol_core", core)):
+    for name, build in (("fencol_array", array), ("fencol_cell_loaded", loaded_cell),
+                        ("fencol_replica", replica), ("fencol_core", core)):
         (ROOT / "spice" / f"{name}.sp").write_text("\n".join(build()) + "\n")
 
 
