@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
 
-.PHONY: all column test pytest signoff setup rtl gds netlists tables bench clean
+.PHONY: all column test pytest signoff setup rtl gds png netlists tables bench clean
 
 all: column
 
@@ -72,6 +72,9 @@ netlists: setup
 
 tables: setup
 	$(PYTHON) tools/device_tables.py
+
+png: gds
+	klayout -zz -r doc/render_array.py -rd gds=build/gds/fencol_array.gds -rd png=doc/fencol_array.png
 
 clean:
 	rm -rf build

@@ -30,7 +30,6 @@ NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
 LABEL = {MET2: (69, 5), MET3: (70, 5)}
-PIN   = {MET2: (69, 16), MET3: (70, 16)}
 
 # ---------------------------------------------------------------------------
 # Floorplan, um
@@ -81,10 +80,22 @@ def up_to_m3(cell, x, y):
     square(cell, VIA2, x, y, 0.20)
 
 
+def bitline_tap(cell, net, y, dummy):
+    """Contact stack onto a column bitline; a dummy row stops on metal1."""
+    if dummy:
+        up_to_m1(cell, COLUMN[net], y)
+    else:
+        up_to_m2(cell, COLUMN[net], y)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
 # ---------------------------------------------------------------------------
 # Storage core: write port and cross-coupled pair
 # ---------------------------------------------------------------------------
-def draw_core(cell):
+def draw_core(cell, dummy):
     c = CX
 
     # nfet diffusion, 0.42 um at the write access devices and 1.00 um at the
@@ -148,8 +159,8 @@ def draw_core(cell):
     up_to_m2(cell, COLUMN["vdd"], H)
 
     # write bitlines and write wordline
-    up_to_m2(cell, COLUMN["wbl"], YB + 0.21)
-    up_to_m2(cell, COLUMN["wblb"], WWL_Y)
+    bitline_tap(cell, "wbl", YB + 0.21, dummy)
+    bitline_tap(cell, "wblb", WWL_Y, dummy)
     up_to_m3(cell, c + 0.36, WWL_Y)
     up_to_m3(cell, c + 2.33, WWL_Y)
 
@@ -170,26 +181,26 @@ def draw_stack(cell, y):
     up_to_m2(cell, COLUMN["vss"], y + 0.21)
 
 
-def draw_stacks(cell):
+def draw_stacks(cell, dummy):
     for y in STACK_Y:
         draw_stack(cell, y)
 
     # shared read wordline gate and its contact
     low, high = STACK_Y
-    box(cell, POLY, XS + 0.285, low - 0.13, XS + 0.435, 2.935)
-    box(cell, POLY, XS + 0.165, 2.605, XS + 0.435, 2.935)
-    contact(cell, XS + 0.215, 2.685)
-    box(cell, LI, XS + 0.135, 2.685, XS + 0.465, 2.855)
+    box(cell, POLY, XS + 0.285, low - 0.13, XS + 0.435, RWL_Y + 0.165)
+    box(cell, POLY, XS + 0.165, RWL_Y - 0.165, XS + 0.435, RWL_Y + 0.165)
+    contact(cell, XS + 0.215, RWL_Y - 0.085)
+    box(cell, LI, XS + 0.135, RWL_Y - 0.085, XS + 0.465, RWL_Y + 0.085)
     up_to_m3(cell, XS + 0.30, RWL_Y)
     box(cell, NPC, XS + 0.65, low + 0.51, XS + 1.02, low + 0.88)
-    box(cell, NPC, XS + 0.115, high + 0.51, XS + 1.02, 2.955)
+    box(cell, NPC, XS + 0.115, high + 0.51, XS + 1.02, RWL_Y + 0.185)
 
     # VSS bar joining both stacks to the substrate tap
     box(cell, LI, XS + 4.70, -0.165, XS + 4.87, high + 0.375)
 
     # bitline taps: q stack to RBL, qb stack to RBLB
-    up_to_m2(cell, COLUMN["rbl"], low + 0.21)
-    up_to_m2(cell, COLUMN["rblb"], high + 0.21)
+    bitline_tap(cell, "rbl", low + 0.21, dummy)
+    bitline_tap(cell, "rblb", high + 0.21, dummy)
 
     box(cell, NSDM, CX - 0.125, 0.33, XS + 5.055, high + 0.545)
 
@@ -198,10 +209,10 @@ def draw_stacks(cell):
 # Cell
 # ---------------------------------------------------------------------------
 def draw_cell(name, dummy=False):
-    """One row. A dummy row has its wordlines tied to VSS and no bitline vias."""
+    """One row. A dummy row has its wordlines tied to VSS and its bitline contacts open."""
     cell = gdstk.Cell(name)
-    draw_core(cell)
-    draw_stacks(cell)
+    draw_core(cell, dummy)
+    draw_stacks(cell, dummy)
 
     # substrate tap and VSS
     box(cell, TAP, 0.30, -0.205, W - 0.30, 0.205)
@@ -231,21 +242,6 @@ def draw_cell(name, dummy=False):
     return cell
 
 
-def strip_bitline_vias(cell):
-    """Drops the via1 cuts onto the four bitlines and their metal2 pads."""
-    keep = []
-    for polygon in cell.polygons:
-        layer = (polygon.layer, polygon.datatype)
-        if layer == VIA1:
-            (x0, _), (x1, _) = polygon.bounding_box()
-            centre = (x0 + x1) / 2
-            if any(abs(centre - COLUMN[n]) < 1e-6 for n in ("wbl", "wblb", "rbl", "rblb")):
-                continue
-        keep.append(polygon)
-    cell.remove(*cell.polygons)
-    cell.add(*keep)
-
-
 # ---------------------------------------------------------------------------
 # Column
 # ---------------------------------------------------------------------------
@@ -253,7 +249,6 @@ def draw_array():
     lib = gdstk.Library("fencol_array", unit=1e-6, precision=1e-9)
     row = draw_cell("fencol_array_row")
     dummy = draw_cell("fencol_array_dummy", dummy=True)
-    strip_bitline_vias(dummy)
     top = gdstk.Cell("fencol_array")
 
     # Even rows sit upright with VSS below, odd rows are mirrored. A dummy row
@@ -278,10 +273,6 @@ def draw_array():
 
     lib.add(top, row, dummy)
     return lib
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
 def main():
