@@ -100,3 +100,39 @@ low. The conversion stays within one count at both corners, but the step
 droop row is listed as unmet. Cutting this leakage needs either an off gate
 above the plates' level or a switch arrangement that keeps the plates near
 A and B, which is left for the corner work.
+
+9. First drawn array failed DRC
+===============================
+
+The first GDS from ``layout/fencol_array.py`` failed both DRC decks in
+``signoff run signoff/fencol_array.toml --only drc,lvs``. The local
+interconnect that drops the WBLB contact to its metal stack came 0.155 um from
+the VSS rail (li.3). The supply straps ended flush with the via on the outer
+well taps (m2.4). The poly pads of the cross-coupling contacts had 0.05 um
+round the contact on all sides, where licon.8a asks for 0.08 um on both sides
+in one direction. The write wordline contacts sat 0.19 um from the substrate
+tap, which Magic counts as p-diffusion and holds to 0.235 um (licon.9 +
+psdm.5a). The pads were given 0.08 um above and below, the core was raised
+by 0.045 um, the second cross-coupling contact by a further 0.06 um, and the
+straps run 0.3 um past the outer rows. The row pitch grew from 3.60 to
+3.70 um, and both decks then found no error.
+
+10. Array LVS could not find the cell
+=====================================
+
+LVS stopped with "the schematic of fencol_array has no .subckt fencol_cell".
+The array's reference instantiates the cell, which lives in its own file. The
+configuration now gives the array two schematic files, ``spice/fencol_array.sp``
+and ``spice/fencol_cell.sp``, and the cell holds devices only, so the wire
+capacitors it used to carry no longer reach the LVS reference.
+
+11. Netgen reads the words after a ``$`` comment
+================================================
+
+Netgen run by hand on ``spice/fencol_cell.sp`` prints "Token "$" is not a
+parameter!" for every word of each reason and then matches. A word of the
+form ``key=value`` in a reason is taken as a device property: a reason that
+held ``w=9`` gave a property error on that device. ``signoff`` rewrites the
+schematic before netgen sees it, so its LVS is not affected, and no reason in
+``spice/`` holds an ``=``. A reason that needs one must go on a ``*`` line
+directly above its device.

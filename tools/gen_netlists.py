@@ -45,8 +45,11 @@ def array():
 def loaded_cell():
     """Copies the hand-written cell and adds its estimated q and qb wire loads."""
     source = (ROOT / "spice" / "fencol_cell.sp").read_text().splitlines()
-    start = next(i for i, line in enumerate(source) if line.startswith(".subckt fencol_cell "))
-    end = next(i for i, line in enumerate(source) if line.startswith(".ends"))
+    starts = [i for i, line in enumerate(source) if line.startswith(".subckt fencol_cell ")]
+    ends = [i for i, line in enumerate(source) if line.startswith(".ends")]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise ValueError("spice/fencol_cell.sp must hold one .subckt fencol_cell")
+    start, end = starts[0], ends[-1]
     lines = banner("fencol_cell_loaded.sp", "Bitcell with estimated q and qb wire loads")
     lines.append("* Devices copied from spice/fencol_cell.sp, which the drawn array uses.")
     lines.append(source[start].replace("fencol_cell", "fencol_cell_loaded", 1))
