@@ -39,10 +39,10 @@ build/gds/fencol_array.gds: layout/fencol_array.py $(VENV)/.installed
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-column: setup rtl
+column: setup rtl gds
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
-bench: setup rtl
+bench: setup rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup rtl gds pytest signoff

@@ -136,3 +136,17 @@ held ``w=9`` gave a property error on that device. ``signoff`` rewrites the
 schematic before netgen sees it, so its LVS is not affected, and no reason in
 ``spice/`` holds an ``=``. A reason that needs one must go on a ``*`` line
 directly above its device.
+
+12. Column codes at the ends of the range on the extracted array
+================================================================
+
+``signoff sim signoff/fencol.toml column --corner tt`` on the extracted array
+read N = 0 and N = 1 one count high and N = 16 one count low, and every other
+count exactly. ``pulse_trip`` at tt reads code 15 at full scale on the
+extraction, with A falling 543.0 mV, against code 16 and 555.6 mV with the
+array's schematic. The one-row step of ``bitline_step`` at tt is 34.98 mV on
+the extraction and 35.87 mV on the schematic, which no longer carries wire
+loads. The extraction puts 16.1 fF of wiring on RBL, the net A of the column,
+while the replica column, still a schematic, keeps its estimate of 9.6 fF on
+R and on B, so C_A and C_B are no longer equal. The replica's column wire
+loads are to be set from the extraction.

@@ -10,7 +10,7 @@ PROPS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/
 
 # dummy row and rows 0 to 3, um
 WINDOW = pya.DBox(-0.2, -3.9, 10.6, 14.9)
-WIDTH, HEIGHT = 460, 800
+WIDTH, HEIGHT = 345, 600
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
