@@ -148,5 +148,8 @@ array's schematic. The one-row step of ``bitline_step`` at tt is 34.98 mV on
 the extraction and 35.87 mV on the schematic, which no longer carries wire
 loads. The extraction puts 16.1 fF of wiring on RBL, the net A of the column,
 while the replica column, still a schematic, keeps its estimate of 9.6 fF on
-R and on B, so C_A and C_B are no longer equal. The replica's column wire
-loads are to be set from the extraction.
+R and on B, so the array's charge per count on A no longer matches the
+replica's on R, and C_A and C_B are no longer equal. In a scratch copy with
+the replica's two column loads raised to 16.1 fF, ``pulse_trip`` at tt read
+code 16 at full scale on the extraction again. The low counts were not rerun.
+The replica's column wire loads are to be set from the extraction.
