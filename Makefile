@@ -10,7 +10,7 @@ CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
 SAMPLES ?= 8
 
-.PHONY: all column test pytest signoff setup rtl netlists tables bench column-mismatch clean
+.PHONY: all column test pytest signoff setup rtl gds png netlists tables bench column-mismatch clean
 
 all: column
 
@@ -31,31 +31,43 @@ build/rtl/fencol_sar.vvp: rtl/fencol_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+gds: build/gds/fencol_array.gds
+
+build/gds/fencol_array.gds: layout/fencol_array.py $(VENV)/.installed
+	$(PYTHON) layout/fencol_array.py $@
+
 # ---------------------------------------------------------------------------
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-column: setup rtl
+column: setup rtl gds
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
-bench: setup rtl
+bench: setup rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: setup rtl pytest signoff
+test: setup rtl gds pytest signoff
 
-pytest: setup rtl
+pytest: setup rtl gds
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+# Both configurations run at once, each with its own log, and either failing
+# fails the target.
+signoff: setup rtl gds
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@mkdir -p build/logs
+	@signoff run signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
+	signoff run signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \
+	wait $$column; column_rc=$$?; wait $$array; array_rc=$$?; \
+	cat build/logs/fencol.log build/logs/fencol_array.log; \
+	test $$column_rc -eq 0 && test $$array_rc -eq 0
 
 # ---------------------------------------------------------------------------
 # Records outside CI
 # ---------------------------------------------------------------------------
 
-column-mismatch: setup rtl
+column-mismatch: setup rtl gds
 	signoff sim benches/column_mismatch.toml column_mismatch --corner tt --samples $(SAMPLES)
 	signoff sim benches/column_mismatch.toml column_mismatch --corner ss_cold --samples $(SAMPLES)
 
@@ -69,6 +81,9 @@ netlists: setup
 
 tables: setup
 	$(PYTHON) tools/device_tables.py
+
+png: gds
+	klayout -zz -r doc/render_array.py -rd gds=build/gds/fencol_array.gds -rd png=doc/fencol_array.png
 
 clean:
 	rm -rf build

@@ -20,8 +20,9 @@ def figures(text):
 def test_stuck_trip_sets_err(tmp_path):
     for folder in COPIED:
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    (tmp_path / "build" / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / "build" / "rtl" / "fencol_sar.vvp", tmp_path / "build" / "rtl")
+    for built in ("rtl/fencol_sar.vvp", "gds/fencol_array.gds"):
+        (tmp_path / "build" / built).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "build" / built, tmp_path / "build" / built)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True)
 
     run = subprocess.run(["signoff", "sim", "signoff/fencol.toml", "pulse_trip", "--corner", "tt"],
