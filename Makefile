@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
 
-.PHONY: all column test pytest signoff setup rtl netlists tables bench clean
+.PHONY: all column test pytest signoff setup rtl netlists tables bench crossings estimates clean
 
 all: column
 
@@ -49,6 +49,17 @@ signoff: setup rtl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+# Each writes its figures under build/ and runs one simulation at a time.
+
+crossings: setup
+	$(PYTHON) tools/crossings.py
+
+estimates: setup
+	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Generated files

@@ -99,13 +99,13 @@ def _rotate(q, qb):
     return (q - qb) / math.sqrt(2), (q + qb) / math.sqrt(2)
 
 
-def extract(butterfly, vdd):
-    """Side of the largest square in each lobe, in volts.
+def _diagonal_gap(butterfly, vdd):
+    """Curve A less curve B along each line of slope one, on a common grid of
+    the rotated axis u = (q - qb) / root two.
 
     Both curves are drawn in the (q, qb) plane and turned by 45 degrees. Along
     each line of slope one the gap between the curves is the diagonal of the
-    largest square whose corners sit on them, so a lobe's side is its largest
-    gap over root two."""
+    square whose opposite corners sit on them."""
     if vdd <= 0:
         raise SnmError(f"supply {vdd} V is not positive")
     sweep = np.asarray(butterfly.sweep, dtype=float)
@@ -130,7 +130,13 @@ def extract(butterfly, vdd):
         raise SnmError("curves share no diagonal, so they do not cross")
     u = np.union1d(u_a, u_b)
     u = u[(u >= low) & (u <= high)]
-    gap = np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+    return u, np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+
+
+def extract(butterfly, vdd):
+    """Side of the largest square in each lobe, in volts: the lobe's largest
+    diagonal gap over root two."""
+    u, gap = _diagonal_gap(butterfly, vdd)
 
     # lobes
     lobe1 = max(gap.max(), 0.0) / math.sqrt(2)
@@ -142,3 +148,21 @@ def extract(butterfly, vdd):
         raise SnmError("lobes lie on the wrong sides of the diagonal, so the curves "
                        "are swapped or not inverting")
     return Margin(lobe1, lobe2)
+
+
+def write_margin(butterfly, vdd, old_q_high):
+    """Write margin from the write-mode butterfly, in volts.
+
+    A write leaves one crossing, the new state. The margin is the side of the
+    smallest square that fits between the curves in the half of the plane
+    that holds the old state (q > qb when q held a one). Where the curves
+    still close a lobe in that half the write fails, and the margin is minus
+    the side of the largest square in that lobe."""
+    u, gap = _diagonal_gap(butterfly, vdd)
+    if old_q_high:
+        side = gap[u >= 0.0]
+    else:
+        side = -gap[u <= 0.0]
+    if len(side) == 0:
+        raise SnmError("curves share no diagonal on the old state's side")
+    return side.min() / math.sqrt(2)

@@ -100,3 +100,19 @@ low. The conversion stays within one count at both corners, but the step
 droop row is listed as unmet. Cutting this leakage needs either an off gate
 above the plates' level or a switch arrangement that keeps the plates near
 A and B, which is left for the corner work.
+
+9. Write margin lost at sf_cold through the write driver
+========================================================
+
+``write_margin`` at sf_cold with 30 samples gave write margins of 17 to
+624 mV for writing a one, 26 of the 30 samples below the 200 mV row, while
+writing a zero kept 626 mV or more. ``write_margin_noise`` at sf_cold gave
+97 mV for writing a one. The cell is not the cause. The access device of the
+old zero draws about 180 uA from WBL, whose pull-up in ``fencol_precharge``
+lets it sag to about 0.5 V at sf_cold, and WBLB is driven by an inverter
+from WBL, so it rises and no longer pulls QB down. In a scratch copy of the
+driver whose WBLB inverter takes WDATA instead of WBL, the sample that gave
+17 mV gave 659 mV, and the noise cross-check gave 887 mV for both data
+values. The driver belongs to the precharge block, so the fix (WBLB from
+WDATA, and a stronger WBL pull-up) is listed in ``signoff/pending`` against
+the two write rows until it lands.

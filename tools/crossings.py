@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# crossings.py  -  shortest benches at the crossings of the ranges
+# ---------------------------------------------------------------------------
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parents[1]
+CONFIG = "tools/crossings.toml"
+OUT    = ROOT / "build" / "crossings"
+
+CROSSINGS = ["ss_cold_nominal_rc", "ff_hot_low_supply", "ss_cold_low_rc", "ff_hot_high_rc"]
+
+# bench and its samples: the DC margin benches keep their 30 samples, the
+# transient benches run once on the nominal devices to bound the run time
+BENCHES = [
+    ("hold_snm",         None),
+    ("read_snm",         None),
+    ("write_margin",     None),
+    ("bitline_step",     0),
+    ("pulse_trip",       0),
+    ("comparator_delay", None),
+]
+
+FIGURES = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+ROW     = re.compile(r"^row (\w+), (.*)$")
+
+
+def run(bench, corner, samples):
+    command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner,
+               "--out", str(OUT / f"{bench}.{corner}")]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / f"{bench}.{corner}.log").write_text(result.stdout + result.stderr)
+
+    figures, rows = "", []
+    for line in result.stdout.splitlines():
+        match = FIGURES.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            figures = match.group(4)
+        match = ROW.match(line)
+        if match:
+            rows.append(f"{match.group(1)}: {match.group(2)}")
+    failed = result.returncode != 0 or not figures
+    if failed and not figures:
+        figures = "no figures (see the log)"
+    return figures, rows, failed
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    lines = ["| Bench | Crossing | Figures | Rows |", "|---|---|---|---|"]
+    errors = 0
+    for bench, samples in BENCHES:
+        for corner in CROSSINGS:
+            print(f"crossings: {bench} at {corner}", flush=True)
+            figures, rows, failed = run(bench, corner, samples)
+            errors += failed
+            verdict = "<br>".join(rows) if rows else "no row judged"
+            if failed:
+                verdict = "RUN FAILED. " + verdict
+            lines.append(f"| {bench} | {corner} | {figures} | {verdict} |")
+
+    table = "\n".join(lines) + "\n"
+    (OUT / "table.md").write_text(table)
+    print(table)
+    if errors:
+        print(f"crossings: {errors} runs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
