@@ -55,8 +55,8 @@ signoff: setup rtl
 # ---------------------------------------------------------------------------
 # Each writes its figures under build/ and runs one simulation at a time.
 
-crossings: setup
-	$(PYTHON) tools/crossings.py
+crossings: setup rtl
+	$(PYTHON) tools/crossings.py $(BENCHES)
 
 estimates: setup
 	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance --corner $(CORNER)

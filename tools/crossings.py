@@ -13,8 +13,8 @@ OUT    = ROOT / "build" / "crossings"
 
 CROSSINGS = ["ss_cold_nominal_rc", "ff_hot_low_supply", "ss_cold_low_rc", "ff_hot_high_rc"]
 
-# bench and its samples: the DC margin benches keep their 30 samples, the
-# transient benches run once on the nominal devices to bound the run time
+# The DC margin benches keep their 30 samples, and the transient benches run
+# once on nominal devices to bound the run time.
 BENCHES = [
     ("hold_snm",         None),
     ("read_snm",         None),
@@ -29,6 +29,7 @@ ROW     = re.compile(r"^row (\w+), (.*)$")
 
 
 def run(bench, corner, samples):
+    OUT.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner,
                "--out", str(OUT / f"{bench}.{corner}")]
     if samples is not None:
@@ -50,11 +51,21 @@ def run(bench, corner, samples):
     return figures, rows, failed
 
 
-def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    lines = ["| Bench | Crossing | Figures | Rows |", "|---|---|---|---|"]
+def main(arguments):
+    known = [bench for bench, _ in BENCHES]
+    unknown = [name for name in arguments if name not in known]
+    if unknown:
+        print(f"crossings: unknown bench {', '.join(unknown)}; known: {', '.join(known)}",
+              file=sys.stderr)
+        return 2
+
+    # run
+    (OUT / "rows").mkdir(parents=True, exist_ok=True)
     errors = 0
     for bench, samples in BENCHES:
+        if arguments and bench not in arguments:
+            continue
+        lines = []
         for corner in CROSSINGS:
             print(f"crossings: {bench} at {corner}", flush=True)
             figures, rows, failed = run(bench, corner, samples)
@@ -63,7 +74,16 @@ def main():
             if failed:
                 verdict = "RUN FAILED. " + verdict
             lines.append(f"| {bench} | {corner} | {figures} | {verdict} |")
+        (OUT / "rows" / f"{bench}.md").write_text("\n".join(lines) + "\n")
 
+    # table of the latest run of every bench
+    lines = ["| Bench | Crossing | Figures | Rows |", "|---|---|---|---|"]
+    for bench in known:
+        rows = OUT / "rows" / f"{bench}.md"
+        if rows.is_file():
+            lines += rows.read_text().splitlines()
+        else:
+            lines.append(f"| {bench} | all | not run | |")
     table = "\n".join(lines) + "\n"
     (OUT / "table.md").write_text(table)
     print(table)
@@ -74,4 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
