@@ -45,10 +45,11 @@ def run(bench, corner, samples):
         match = ROW.match(line)
         if match:
             rows.append(f"{match.group(1)}: {match.group(2)}")
-    failed = result.returncode != 0 or not figures
-    if failed and not figures:
+    # signoff exits non-zero for a missed row too, which the rows then show
+    failed = not figures
+    if failed:
         figures = "no figures (see the log)"
-    return figures, rows, failed
+    return figures, rows, failed or result.returncode != 0
 
 
 def main(arguments):
@@ -71,7 +72,7 @@ def main(arguments):
             figures, rows, failed = run(bench, corner, samples)
             errors += failed
             verdict = "<br>".join(rows) if rows else "no row judged"
-            if failed:
+            if figures.startswith("no figures"):
                 verdict = "RUN FAILED. " + verdict
             lines.append(f"| {bench} | {corner} | {figures} | {verdict} |")
         (OUT / "rows" / f"{bench}.md").write_text("\n".join(lines) + "\n")
@@ -88,7 +89,7 @@ def main(arguments):
     (OUT / "table.md").write_text(table)
     print(table)
     if errors:
-        print(f"crossings: {errors} runs failed", file=sys.stderr)
+        print(f"crossings: {errors} runs failed or missed a row", file=sys.stderr)
         return 1
     return 0
 
