@@ -10,7 +10,7 @@ CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
 SAMPLES ?= 8
 
-.PHONY: all column test pytest signoff setup rtl gds png netlists tables bench column-mismatch clean
+.PHONY: all column test pytest signoff setup rtl gds png netlists tables bench column-mismatch crossings estimates clean
 
 all: column
 
@@ -70,6 +70,17 @@ signoff: setup rtl gds
 column-mismatch: setup rtl gds
 	signoff sim benches/column_mismatch.toml column_mismatch --corner tt --samples $(SAMPLES)
 	signoff sim benches/column_mismatch.toml column_mismatch --corner ss_cold --samples $(SAMPLES)
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+# Each writes its figures under build/ and runs one simulation at a time.
+
+crossings: setup rtl gds
+	$(PYTHON) tools/crossings.py $(BENCHES)
+
+estimates: setup
+	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Generated files

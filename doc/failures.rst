@@ -153,3 +153,19 @@ replica's on R, and C_A and C_B are no longer equal. In a scratch copy with
 the replica's two column loads raised to 16.1 fF, ``pulse_trip`` at tt read
 code 16 at full scale on the extraction again. The low counts were not rerun.
 The replica's column wire loads are to be set from the extraction.
+
+13. Write margin lost at sf_cold through the write driver
+=========================================================
+
+``write_margin`` at sf_cold with 30 samples gave write margins of 17 to
+624 mV for writing a one, 26 of the 30 samples below the 200 mV row, while
+writing a zero kept 626 mV or more. ``write_margin_noise`` at sf_cold gave
+97 mV for writing a one. The cell is not the cause. The access device of the
+old zero draws about 180 uA from WBL, whose pull-up in ``fencol_precharge``
+lets it sag to about 0.5 V at sf_cold, and WBLB is driven by an inverter
+from WBL, so it rises and no longer pulls QB down. In a scratch copy of the
+driver whose WBLB inverter takes WDATA instead of WBL, the sample that gave
+17 mV gave 659 mV, and the noise cross-check gave 887 mV for both data
+values. The driver belongs to the precharge block, so the fix (WBLB from
+WDATA, and a stronger WBL pull-up) is listed in ``signoff/pending`` against
+the two write rows until it lands.
