@@ -166,6 +166,7 @@ lets it sag to about 0.5 V at sf_cold, and WBLB is driven by an inverter
 from WBL, so it rises and no longer pulls QB down. In a scratch copy of the
 driver whose WBLB inverter takes WDATA instead of WBL, the sample that gave
 17 mV gave 659 mV, and the noise cross-check gave 887 mV for both data
-values. The driver belongs to the precharge block, so the fix (WBLB from
-WDATA, and a stronger WBL pull-up) is listed in ``signoff/pending`` against
-the two write rows until it lands.
+values. The WBLB inverter in ``fencol_precharge`` now takes WDATA. With it,
+``signoff sim signoff/fencol.toml write_margin --corner C --samples 30`` gave
+a lowest write margin of 621 mV at sf_cold and 275 mV at fs_hot, now the
+lowest corner, and ``write_margin_noise`` gave 887 mV at sf_cold (schematic).
