@@ -9,6 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG ?= signoff/fencol.toml
 CORNER ?= tt
 SAMPLES ?= 8
+CROSSINGS := ss_cold_nominal_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 
 .PHONY: all column test pytest signoff setup rtl gds png netlists tables bench column-mismatch crossings estimates clean
 
@@ -64,22 +65,21 @@ signoff: setup rtl gds
 	test $$column_rc -eq 0 && test $$array_rc -eq 0
 
 # ---------------------------------------------------------------------------
-# Records outside CI
-# ---------------------------------------------------------------------------
-
-column-mismatch: setup rtl gds
-	signoff sim benches/column_mismatch.toml column_mismatch --corner tt --samples $(SAMPLES)
-	signoff sim benches/column_mismatch.toml column_mismatch --corner ss_cold --samples $(SAMPLES)
-
-# ---------------------------------------------------------------------------
 # Runs outside CI
 # ---------------------------------------------------------------------------
-# Each writes its figures under build/ and runs one simulation at a time.
+# Each leaves its tables and logs under build/.
 
 crossings: setup rtl gds
-	$(PYTHON) tools/crossings.py $(BENCHES)
+	signoff sim -j 1 --out build/crossings/dc tools/crossings.toml \
+	    hold_snm read_snm write_margin comparator_delay --corner $(CROSSINGS); dc=$$?; \
+	signoff sim -j 1 --samples 0 --out build/crossings/transient tools/crossings.toml \
+	    bitline_step pulse_trip --corner $(CROSSINGS); transient=$$?; \
+	test $$dc -eq 0 && test $$transient -eq 0
 
-estimates: setup
+column-mismatch: setup rtl gds
+	signoff sim -j 4 tools/column_mismatch.toml column_mismatch --corner tt,ss_cold --samples $(SAMPLES)
+
+estimates: setup rtl gds
 	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
