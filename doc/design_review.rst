@@ -236,3 +236,33 @@ Its findings and their closure are listed below.
        measures from its supply; the logic's energy will come from the
        flow's power report and be stated apart.
      - Not built yet (logic flow).
+
+5. Findings of the review of the remaining work
+===============================================
+
+The plan for the drawn array, the model, the logic and the faults was read by
+a fresh reviewer against the specification and the landed netlists, with no
+simulation. The finding on the DAC is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - F3
+     - ``bitline_step`` holds the DAC's sampling input high, so every plate p
+       sits at VDD and ``step_droop`` sees only the off leakage of the share
+       switches at Vgs = 0. The lift of plate p above VDD after isolation
+       happens only in an operation, so a repair aimed at the lift would not
+       move that row, and one aimed at the row could leave the lift.
+     - moderate
+     - The two are judged apart. The share switches are standard-threshold
+       pfet_01v8 at 0.15 um, which cuts the off leakage at VDD - 0.55 V from
+       86 to 3.2 nA/um at fs_hot. The lift is judged by the charge that the
+       off share switches pass between isolation and their own share.
+     - ``bitline_step`` at fs_hot (row ``step_droop``); ``dac_levels`` at
+       ff_hot and fs_hot prints ``p3_lift_mv`` and ``leak_counts``.

@@ -100,3 +100,178 @@ low. The conversion stays within one count at both corners, but the step
 droop row is listed as unmet. Cutting this leakage needs either an off gate
 above the plates' level or a switch arrangement that keeps the plates near
 A and B, which is left for the corner work.
+
+9. Share-switch leakage cut with standard-threshold devices
+===========================================================
+
+The off share switches of item 8 were replaced rather than lengthened. A DC
+bench on one micron of each candidate (``share_switch``) gives the off
+current from a plate at VDD into a node at VDD - 0.55 V at fs_hot, and the on
+conductance with both ends at 1.2 V at the cold corners, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Off at fs_hot (nA/um)
+     - On at ss_cold (uS/um)
+     - On at sf_cold (uS/um)
+   * - pfet_01v8_lvt, 0.5 um, as built before
+     - 86
+     - 76
+     - 71
+   * - pfet_01v8_lvt, 1 um
+     - 12
+     - 38
+     - 35
+   * - pfet_01v8_lvt, two of 0.5 um in series
+     - 30
+     - 38
+     - 35
+   * - pfet_01v8, 0.15 um
+     - 3.2
+     - 68
+     - 50
+
+A standard pfet has no overdrive near 1 V at the cold corners, but every
+share settles with both ends near the common level of A and B, which stays
+above about 1.2 V there. At that level the 0.15 um standard device conducts
+70 to 90% as well as the old switch, while a longer or stacked lvt device
+halves the conductance and still leaks four to ten times more. All 24 share
+switches became pfet_01v8 at 0.15 um with their widths kept. This was the
+first attempt on the ``step_droop`` row, and it met the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ``step_droop_pct`` at fs_hot
+     - Command
+   * - before
+     - pfet_01v8_lvt, 0.5 um
+     - 13.70%
+     - ``signoff sim signoff/fencol.toml bitline_step --corner fs_hot``
+   * - 1
+     - pfet_01v8, 0.15 um, same widths
+     - 2.39%
+     - ``signoff sim signoff/fencol.toml bitline_step --corner fs_hot --samples 0``
+
+The same run at the other corners gives 1.43% at tt, 1.26% at ss_cold,
+2.07% at ff_hot and 1.77% at sf_cold. The step from VDD at fs_hot fell from
+28.0 to 26.3 mV with the change, because the old off switches from A to the
+plates m (at R) had also drained A during the first evaluation. All figures
+are from the schematic.
+
+10. Thresholds follow the MIM corner
+====================================
+
+The gain error of item 6 had two suspects: the part of C_R that is not MIM,
+and the dip of R at the end of the pulse, which runs the replica stacks at a
+lower drain voltage than the array stacks. A new bench (``dac_levels``)
+writes all ones and converts the counts 16, 7, 8 and 9. It prints A - B
+before each decision, the threshold positions found between the operations
+at 8 and 9 (which share a path up to decision 4), and the charge of one array
+stack and one replica stack in the same pulse. With the switches of item 9
+in place and the old balance capacitor, it gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest R in the pulse (V)
+     - Array over replica stack charge, count 16
+     - First threshold (counts)
+     - Threshold errors 2 to 4 (counts)
+   * - tt
+     - 1.099
+     - 1.0053
+     - 7.71
+     - +0.18 to +0.27
+   * - ss_cold
+     - 0.843
+     - 1.0079
+     - 7.91
+     - +0.45 to +0.64
+   * - ff_hot
+     - 1.259
+     - 1.005
+     - 7.43
+     - -0.17 to -0.14
+   * - fs_hot
+     - 1.121
+     - 1.004
+     - 7.66
+     - +0.15 to +0.18
+   * - sf_cold
+     - 0.666
+     - 1.018
+     - 7.67
+     - +0.17 to +0.26
+
+The dip of R moves the charge ratio by 0.3% at ss_cold and 1.3% at sf_cold,
+and sf_cold converts like tt, so the dip is not the cause. The gain follows
+the MIM corner instead (high at ss_cold, low at ff_hot). The kit's MIM corner
+moves both the capacitance per area and the edge growth, so a 3.39 um unit
+moves by +17.6% and -15.7%, while the single 11.2 um balance square moved by
+only +13.4% and -12.5%. The junctions and wire on R, about 105 fF as worked
+out from the gain at tt, do not move with it at all.
+The balance capacitor is now 50 squares of 1.5 um, whose larger edge share
+moves them by about +25% and -21%, which makes up for the fixed part of C_R.
+The metal4 that joins them is carried as 6 fF of wire on R. The squares and
+their wire come to 278 fF, which also takes up the 2.4% of gain that the new
+switches had added at tt.
+
+The same bench then gave the thresholds below. The errors are in counts
+against 7.5, 11.5, 9.5 and 8.5. The last column is A - B before the fifth
+decision in the operations at 8 and 9, which should read +0.5 and -0.5 count.
+It is scaled from decision 4, because no two counts share a path up to
+decision 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First threshold (counts)
+     - Threshold errors 1 to 4 (counts)
+     - Fifth decision at 8 and 9 (counts)
+   * - tt
+     - 7.529
+     - -0.032 to +0.028
+     - +0.55, -0.50
+   * - ss_cold
+     - 7.492
+     - -0.023 to -0.002
+     - +0.55, -0.50
+   * - ff_hot
+     - 7.486
+     - -0.084 to -0.014
+     - +0.59, -0.43
+   * - fs_hot
+     - 7.484
+     - -0.091 to -0.017
+     - +0.56, -0.46
+   * - sf_cold
+     - 7.525
+     - -0.002 to +0.079
+     - +0.53, -0.52
+
+Both tables come from ``signoff sim signoff/fencol.toml dac_levels --corner C
+--samples 0`` on the schematic. The match rests on the kit's corner model of
+the MIM edge growth. If silicon moves the edge less than the model does, the
+balance squares over-correct and the corner gain error changes sign.
+
+11. Plate p above VDD after isolation
+=====================================
+
+After isolation the plate-m switch's charge lifts the floating plate p of the
+unshared capacitors above VDD (75 mV at tt, 113 mV at ff_hot and 99 mV at
+fs_hot on the 1u capacitor), so the share switches on it conduct forward.
+``dac_levels`` integrates the current of the off share switches of the
+capacitors 4u to 1u from isolation to their own share, in the operation at
+count 8, and prints the difference of the charge into A and into B in counts
+of one array stack's charge (``leak_counts``). With the old lvt switches it
+was -0.012 count at ff_hot and -0.011 at fs_hot, from a run of the old DAC
+with the switch names in the deck changed to the lvt device. With the
+switches of item 9 it is -0.0014 and -0.0002. This is far below the 0.05 count that would
+move a threshold, so no change was made for the lift itself.

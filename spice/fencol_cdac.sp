@@ -40,11 +40,13 @@ xpp5 pos_b5 pos5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xnn5 neg_b5 neg5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnp5 neg_b5 neg5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Share switches are pfet_01v8_lvt, because A, B and the plates fall to
-* VDD - 0.65 V, where a standard pfet has no overdrive at ss_cold. They are
-* 0.5 um long and scaled with their capacitor: at fs_hot an off lvt device
-* leaks 300 nA/um at 0.35 um and 73 nA/um at 0.5 um from the plates into A
-* and B, and the time constant stays 1.5 ns against a 5 ns settling phase.
+* Share switches are standard-threshold pfet_01v8, scaled with their capacitor.
+* Apart from u/2 in step 1, a share joins plate p to the lower of A and B and
+* plate m to the higher, so both ends settle near the common level of A and B,
+* about 1.2 V at the lowest at the cold corners. There a 0.15 um standard pfet
+* conducts 70 to 90% as well as the 0.5 um lvt device did. Off, it leaks
+* 3 nA/um at fs_hot against 86 nA/um for the lvt device, which pulled A up
+* from the VDD plates during the evaluation.
 
 * capacitor 0, 8u
 * unit u: 3.54 um square with the kit's edge growth, 25.1 fF
@@ -66,10 +68,10 @@ xsr0 m0 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=8.00 l=0.35 ad=2.32 as=2.3
 * 110 mV at fs_hot, which lifts the floating plate p above VDD, where the
 * share switches leak.
 xsd0 m0 samp_d m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa0 p0 pos_b0 a vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb0 m0 pos_b0 b vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb0 p0 neg_b0 b vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma0 m0 neg_b0 a vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa0 p0 pos_b0 a vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.3 ns time constant for 8u at 1.2 V and sf_cold
+xmb0 m0 pos_b0 b vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb0 p0 neg_b0 b vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma0 m0 neg_b0 a vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * capacitor 1, 4u
 xc1_0 p1 m1 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -79,10 +81,10 @@ xc1_3 p1 m1 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv1 p1 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr1 m1 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsd1 m1 samp_d m1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa1 p1 pos_b1 a vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb1 m1 pos_b1 b vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb1 p1 neg_b1 b vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma1 m1 neg_b1 a vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa1 p1 pos_b1 a vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb1 m1 pos_b1 b vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb1 p1 neg_b1 b vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma1 m1 neg_b1 a vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * capacitor 2, 2u
 xc2_0 p2 m2 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -90,30 +92,30 @@ xc2_1 p2 m2 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv2 p2 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr2 m2 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsd2 m2 samp_d m2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa2 p2 pos_b2 a vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb2 m2 pos_b2 b vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb2 p2 neg_b2 b vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma2 m2 neg_b2 a vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2 p2 pos_b2 a vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2 m2 pos_b2 b vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb2 p2 neg_b2 b vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma2 m2 neg_b2 a vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * capacitor 3, 1u
 xc3_0 p3 m3 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv3 p3 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr3 m3 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd3 m3 samp_d m3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpa3 p3 pos_b3 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3 m3 pos_b3 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb3 p3 neg_b3 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xma3 m3 neg_b3 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpa3 p3 pos_b3 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3 m3 pos_b3 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb3 p3 neg_b3 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xma3 m3 neg_b3 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * capacitor 4, 1u
 xc4_0 p4 m4 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv4 p4 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr4 m4 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd4 m4 samp_d m4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpa4 p4 pos_b4 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4 m4 pos_b4 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb4 p4 neg_b4 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xma4 m4 neg_b4 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpa4 p4 pos_b4 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4 m4 pos_b4 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb4 p4 neg_b4 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xma4 m4 neg_b4 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * capacitor 5, u/2
 * half unit: 2.5 um square, 12.5 fF
@@ -121,10 +123,10 @@ xc5_0 p5 m5 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsv5 p5 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr5 m5 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsd5 m5 samp_d m5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa5 p5 pos_b5 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb5 m5 pos_b5 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb5 p5 neg_b5 b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xma5 m5 neg_b5 a vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa5 p5 pos_b5 a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb5 m5 pos_b5 b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb5 p5 neg_b5 b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma5 m5 neg_b5 a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 * plate m (metal3 bottom plate): 1.5% of the MIM to substrate; plate p: 1 fF of wire

@@ -14,8 +14,62 @@ xprblb rblb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 
 * plus 0.08 pF of cells, switches and wire.
 xca a vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
 xcb b vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
-* balance capacitor, makes C_R = 32 u together with the reference capacitors and R's parasitics
-xcr r vss sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
+* balance capacitor
+* C_R is 32 u together with the reference capacitors and about 105 fF of
+* junctions and wire on R that do not follow the MIM corner. The balance MIM is
+* split into 1.5 um squares, whose larger edge share moves them by +25% and
+* -21% over the MIM corners against +17.6% and -15.7% for the unit, so that
+* C_R / u holds across the corners.
+xcr0 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50 $ 50 squares of 5.4 fF, 272 fF in all
+xcr1 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr2 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr3 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr4 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr5 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr6 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr7 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr8 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr9 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr10 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr11 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr12 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr13 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr14 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr15 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr16 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr17 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr18 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr19 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr20 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr21 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr22 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr23 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr24 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr25 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr26 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr27 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr28 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr29 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr30 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr31 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr32 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr33 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr34 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr35 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr36 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr37 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr38 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr39 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr40 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr41 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr42 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr43 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr44 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr45 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr46 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr47 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr48 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
+xcr49 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 
 * write driver, static on both write bitlines
 xw1n wdata_b wdata vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,4 +84,6 @@ xw3p wblb wbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4
 cpa a vss 2f
 cpb b vss 2f
 cpr r vss 2f
+* metal4 joining the 50 balance squares over their grounded bottom plates
+cwcr r vss 6f
 .ends fencol_precharge

@@ -10,6 +10,9 @@ count from 0 to 16 with the matching rows spread over the column, and prints
 one line of measures per operation for benches/column_post.py.
 benches/pulse_trip.sp writes all ones and runs one full-scale operation, for
 the trip level, the swing of R and the sampled reference.
+benches/dac_levels.sp writes all ones and converts the counts 16, 7, 8 and 9,
+for A - B before each decision, the threshold positions and the charges of
+one array and one replica stack.
 Run it again after changing a sequence: python3 tools/gen_column_bench.py
 """
 from pathlib import Path
@@ -22,6 +25,7 @@ OP_CYCLES = 10
 ISOLATED = 3.8 * PERIOD  # after plate m opens in the guard cycle, before step 1
 ROWS = 16
 
+LEVEL_COUNTS = (16, 7, 8, 9)
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
 TEMPLATE_B = 0xFFFF
 
@@ -44,7 +48,7 @@ def spread_word(template, count, zeros_on=True):
     return word
 
 
-def sequence(full=True):
+def sequence(full=True, level_deck=False):
     """Cycles as dicts of input levels, and the operations with their expected count."""
     cycles = []
     operations = []
@@ -66,6 +70,12 @@ def sequence(full=True):
     cycles.append({"rst": 1})
     cycles.append({"rst": 1})
     idle()
+    if level_deck:
+        write(TEMPLATE_B, range(ROWS))
+        for count in LEVEL_COUNTS:
+            operate(spread_word(TEMPLATE_B, count, zeros_on=False), TEMPLATE_B, "count")
+        idle(2)
+        return cycles, operations
     if not full:
         write(TEMPLATE_B, range(ROWS))
         operate(0xFFFF, TEMPLATE_B, "count")
@@ -97,8 +107,8 @@ def pwl(levels):
     return f"pwl({text})"
 
 
-def deck(full=True):
-    cycles, operations = sequence(full)
+def deck(full=True, level_deck=False):
+    cycles, operations = sequence(full, level_deck)
     stop = len(cycles) * PERIOD
     signals = {"rst_n": [0 if c.get("rst") else 1 for c in cycles],
                "start": [c.get("start", 0) for c in cycles],
@@ -113,10 +123,15 @@ def deck(full=True):
         signals[f"in_word{i}"] = [w >> i & 1 for w in words]
         signals[f"wsel{i}"] = [c.get("wsel", 0) >> i & 1 for c in cycles]
 
-    title, name, text = (("FENCOL column, whole core with the SAR logic in d_cosim",
-                          "column.sp", "Write, read back and convert every count") if full else
-                         ("FENCOL read pulse, one full-scale operation with the SAR logic",
-                          "pulse_trip.sp", "Trip level, swing of R and sampled reference"))
+    if level_deck:
+        title, name, text = ("FENCOL DAC levels, A - B before each decision and stack charges",
+                             "dac_levels.sp", "Decision levels, thresholds and stack charges")
+    elif full:
+        title, name, text = ("FENCOL column, whole core with the SAR logic in d_cosim",
+                             "column.sp", "Write, read back and convert every count")
+    else:
+        title, name, text = ("FENCOL read pulse, one full-scale operation with the SAR logic",
+                             "pulse_trip.sp", "Trip level, swing of R and sampled reference")
     out = [title,
            "* " + "-" * 75,
            f"* {name}  -  {text}",
@@ -185,6 +200,8 @@ def deck(full=True):
         out.append(f".meas tran op{k}_done when v(done)='vdd/2' rise=1 from={t0:g}n")
         out.append(f".meas tran op{k}_start param='{t0:g}e-9'")
         out.append(f".meas tran op{k}_charge integ i(vdd) from={t0:g}n to={t0 + OP_CYCLES * PERIOD:g}n")
+    if level_deck:
+        return "\n".join(out + level_measures(operations)) + "\n"
     full = max(range(len(operations)), key=lambda k: operations[k]["expect"])
     t0 = operations[full]["start_cycle"] * PERIOD + PERIOD / 2
     out += ["",
@@ -208,6 +225,74 @@ def deck(full=True):
     return "\n".join(out) + "\n"
 
 
+def level_measures(operations):
+    """A - B before each decision, threshold positions, stack charges and
+    the charge that the off share switches pass before their capacitor is
+    shared."""
+    start = {op["expect"]: op["start_cycle"] * PERIOD + PERIOD / 2 for op in operations}
+    decision = lambda t0, k: t0 + 3.5 * PERIOD + k * PERIOD - 0.15
+    # ngspice reads the current of a device name that does not exist as zero,
+    # so these names must follow the device types in the cell and the DAC.
+    stack = "@m.xcore.{}.xcell0.xra_q.msky130_fd_pr__nfet_01v8[id]"
+    switch = "@m.xcore.xcdac.x{}{}.msky130_fd_pr__pfet_01v8[id]"
+    out = ["",
+           "* stack and switch currents",
+           ".save " + " ".join(stack.format(c) for c in ("xarray", "xreplica")),
+           ".save " + " ".join(switch.format(s, k) for k in range(1, 5)
+                               for s in ("pa", "ma", "pb", "mb")),
+           ".save v(xcore.xcdac.p3) v(xcore.xcdac.m3)",
+           "",
+           "* A - B before each decision, mV"]
+    for count, t0 in start.items():
+        for k in range(1, 6):
+            out.append(f".meas tran n{count}_d{k} find par('(v(xcore.a)-v(xcore.b))*1000')"
+                       f" at={decision(t0, k):g}n")
+    out += ["",
+            "* threshold positions in counts, between two operations on one path",
+            ".meas tran first_threshold param='7+n7_d1/(n7_d1-n8_d1)'"]
+    for k, ideal in zip(range(1, 5), (7.5, 11.5, 9.5, 8.5)):
+        out.append(f".meas tran scale{k}_mv param='n8_d{k}-n9_d{k}'")
+        out.append(f".meas tran threshold{k}_error param='8+n8_d{k}/(n8_d{k}-n9_d{k})-{ideal}'")
+    out += ["* decision 5 shares 16.5u against 15.5u at decision 4",
+            ".meas tran n8_d5_counts param='-n8_d5/(scale4_mv*0.969)'",
+            ".meas tran n9_d5_counts param='-n9_d5/(scale4_mv*0.969)'"]
+    for count in (16, 8):
+        t0 = start[count]
+        evaluate, isolate = t0 + 2 * PERIOD, t0 + 3.5 * PERIOD
+        out += ["",
+                f"* charge of one array and one replica stack, count {count}",
+                f".meas tran n{count}_q_array integ {stack.format('xarray')}"
+                f" from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_q_replica integ {stack.format('xreplica')}"
+                f" from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_q_array_fc param='n{count}_q_array*1e15'",
+                f".meas tran n{count}_q_replica_fc param='n{count}_q_replica*1e15'",
+                f".meas tran n{count}_q_ratio param='n{count}_q_array_fc/n{count}_q_replica_fc'",
+                f".meas tran n{count}_r_min min v(xcore.r) from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_a_min min v(xcore.a) from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_r_iso find v(xcore.r) at={isolate:g}n",
+                f".meas tran n{count}_a_iso find v(xcore.a) at={isolate:g}n"]
+    t0 = start[8]
+    isolate = t0 + 3.5 * PERIOD + 0.5
+    out += ["",
+            "* off share switches from isolation to their own share, count 8",
+            f".meas tran p3_lift_mv max par('(v(xcore.xcdac.p3)-v(vdd))*1000')"
+            f" from={isolate:g}n to={t0 + 7 * PERIOD:g}n"]
+    into_a, into_b = [], []
+    for k in range(1, 5):
+        shared = t0 + (4 + k) * PERIOD
+        for s, side in (("pa", into_a), ("ma", into_a), ("pb", into_b), ("mb", into_b)):
+            out.append(f".meas tran leak_{s}{k} integ {switch.format(s, k)}"
+                       f" from={isolate:g}n to={shared:g}n")
+            side.append(f"leak_{s}{k}")
+    out += [f".meas tran leak_a_fc param='-({'+'.join(into_a)})*1e15'",
+            f".meas tran leak_b_fc param='-({'+'.join(into_b)})*1e15'",
+            ".meas tran leak_counts param='(leak_a_fc-leak_b_fc)/n8_q_array_fc'",
+            ".end"]
+    return out
+
+
 if __name__ == "__main__":
     (ROOT / "benches" / "column.sp").write_text(deck(full=True))
     (ROOT / "benches" / "pulse_trip.sp").write_text(deck(full=False))
+    (ROOT / "benches" / "dac_levels.sp").write_text(deck(level_deck=True))
