@@ -169,7 +169,8 @@ are from the schematic.
 The gain error of item 6 had two suspects: the part of C_R that is not MIM,
 and the dip of R at the end of the pulse, which runs the replica stacks at a
 lower drain voltage than the array stacks. A new bench (``dac_levels``)
-writes all ones and converts the counts 16, 7, 8 and 9. It prints A - B
+writes all ones and converts the counts 16, 7, 8, 9, 0 and 1, then reads back
+one stored zero. It prints A - B
 before each decision, the threshold positions found between the operations
 at 8 and 9 (which share a path up to decision 4), and the charge of one array
 stack and one replica stack in the same pulse. With the switches of item 9
@@ -216,56 +217,22 @@ moves both the capacitance per area and the edge growth, so a 3.39 um unit
 moves by +17.6% and -15.7%, while the single 11.2 um balance square moved by
 only +13.4% and -12.5%. The junctions and wire on R, about 105 fF as worked
 out from the gain at tt, do not move with it at all.
-The balance capacitor is now 50 squares of 1.5 um, whose larger edge share
-moves them by about +25% and -21%, which makes up for the fixed part of C_R.
-The metal4 that joins them is carried as 6 fF of wire on R. The squares and
-their wire come to 278 fF, which also takes up the 2.4% of gain that the new
-switches had added at tt.
-
-The same bench then gave the thresholds below. The errors are in counts
-against 7.5, 11.5, 9.5 and 8.5. The last column is A - B before the fifth
-decision in the operations at 8 and 9, which should read +0.5 and -0.5 count.
-It is scaled from decision 4, because no two counts share a path up to
-decision 5.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - First threshold (counts)
-     - Threshold errors 1 to 4 (counts)
-     - Fifth decision at 8 and 9 (counts)
-   * - tt
-     - 7.529
-     - -0.032 to +0.028
-     - +0.55, -0.50
-   * - ss_cold
-     - 7.492
-     - -0.023 to -0.002
-     - +0.55, -0.50
-   * - ff_hot
-     - 7.486
-     - -0.084 to -0.014
-     - +0.59, -0.43
-   * - fs_hot
-     - 7.484
-     - -0.091 to -0.017
-     - +0.56, -0.46
-   * - sf_cold
-     - 7.525
-     - -0.002 to +0.079
-     - +0.53, -0.52
-
-Both tables come from ``signoff sim signoff/fencol.toml dac_levels --corner C
---samples 0`` on the schematic. The match rests on the kit's corner model of
-the MIM edge growth. If silicon moves the edge less than the model does, the
-balance squares over-correct and the corner gain error changes sign.
+The balance capacitor was split into squares of 1.5 um, whose larger edge
+share moves them by about +25% and -21%, which makes up for the fixed part of
+C_R. The metal4 that joins them is carried as 6 fF of wire on R. The count of
+squares was set again in item 12 and the thresholds that resulted are listed
+there. The match rests on the kit's corner model of the MIM edge growth. If
+silicon moves the edge less than the model does, the balance squares
+over-correct and the corner gain error changes sign. The figures above come
+from ``signoff sim signoff/fencol.toml dac_levels --corner C --samples 0`` on
+the schematic, with the balance capacitor and sampling switches of the
+previous design.
 
 11. Plate p above VDD after isolation
 =====================================
 
 After isolation the plate-m switch's charge lifts the floating plate p of the
-unshared capacitors above VDD (75 mV at tt, 113 mV at ff_hot and 99 mV at
+unshared capacitors above VDD (88 mV at tt, 130 mV at ff_hot and 115 mV at
 fs_hot on the 1u capacitor), so the share switches on it conduct forward.
 ``dac_levels`` integrates the current of the off share switches of the
 capacitors 4u to 1u from isolation to their own share, in the operation at
@@ -273,5 +240,68 @@ count 8, and prints the difference of the charge into A and into B in counts
 of one array stack's charge (``leak_counts``). With the old lvt switches it
 was -0.012 count at ff_hot and -0.011 at fs_hot, from a run of the old DAC
 with the switch names in the deck changed to the lvt device. With the
-switches of item 9 it is -0.0014 and -0.0002. This is far below the 0.05 count that would
-move a threshold, so no change was made for the lift itself.
+switches of items 9 and 12 it is -0.0017 and -0.0003. This is far below the
+0.05 count that would move a threshold, so no change was made for the lift
+itself.
+
+12. Stored zeros read as one at fs_hot
+======================================
+
+With items 9 and 10 in place, ``column`` at fs_hot read every stored zero as
+one (8 readback errors) and one count high, while ss_cold converted every
+count exactly. ``dac_levels`` with the counts 0 and 1 placed the fourth
+threshold of the all-low path 0.5 count low, against 0.23 count low for the
+previous design, and A - B kept falling by about 0.1 mV/ns in the settled
+part of each step. At count 0 a shared plate m sits at the level of A, up to
+0.4 V above R, and the off sampling switches (pfet_01v8_lvt, 0.35 um) leaked
+from it into R. The sampling switches and their dummies are now 0.5 um
+long, where the off lvt device leaks 86 nA/um at fs_hot (``share_switch``),
+and the balance capacitor was set to 47 squares to take up the 2% of gain
+that the longer switches moved at tt.
+
+The table below gives the thresholds of the design as it stands. The high
+path errors are those of decisions 1 to 4 against 7.5, 11.5, 9.5 and 8.5,
+found between the counts 8 and 9. The low path errors are those of decisions
+2 to 4 against 3.5, 1.5 and 0.5, found between the counts 0 and 1. The last
+column is A - B before the fifth decision at the counts 8 and 9, scaled from
+decision 4, which should read +0.5 and -0.5 count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First threshold (counts)
+     - High path errors (counts)
+     - Low path errors (counts)
+     - Fifth decision at 8 and 9 (counts)
+   * - tt
+     - 7.523
+     - -0.094 to +0.019
+     - -0.097 to -0.045
+     - +0.55, -0.47
+   * - ss_cold
+     - 7.519
+     - +0.002 to +0.073
+     - -0.178 to -0.096
+     - +0.52, -0.52
+   * - ff_hot
+     - 7.420
+     - -0.209 to -0.079
+     - -0.118 to +0.008
+     - +0.65, -0.33
+   * - fs_hot
+     - 7.447
+     - -0.140 to -0.053
+     - -0.155 to +0.012
+     - +0.59, -0.38
+   * - sf_cold
+     - 7.483
+     - -0.047 to -0.010
+     - -0.164 to -0.134
+     - +0.56, -0.46
+
+Every operation of the bench returned its count, the stored zero included.
+At ss_cold and sf_cold A - B still moves by about 2 mV (0.1 count) in the
+last 3 ns before the fourth decision, so the cold corners settle with less
+margin than the table shows. The figures come from ``signoff sim signoff/fencol.toml dac_levels --corner C
+--samples 0`` on the schematic.

@@ -62,12 +62,15 @@ xc0_7 p0 m0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv0 p0 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tracks R at ss_cold, where R sits at 1 V; its injected charge stays off the
 * capacitor because plate p is already open
-xsr0 m0 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=8.00 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* It is 0.5 um long because a shared plate m sits up to 0.4 V above R at
+* count 0, where a 0.35 um lvt device off leaked enough into R at fs_hot to
+* read a stored zero as one.
+xsr0 m0 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=8.00 l=0.50 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The half-size dummy on plate m turns on one gate delay before the switch
 * turns off and takes up its channel charge. Without it plate m jumps about
 * 110 mV at fs_hot, which lifts the floating plate p above VDD, where the
 * share switches leak.
-xsd0 m0 samp_d m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd0 m0 samp_d m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa0 p0 pos_b0 a vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.3 ns time constant for 8u at 1.2 V and sf_cold
 xmb0 m0 pos_b0 b vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb0 p0 neg_b0 b vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,8 +82,8 @@ xc1_1 p1 m1 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc1_2 p1 m1 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc1_3 p1 m1 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv1 p1 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr1 m1 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd1 m1 samp_d m1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr1 m1 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=4.00 l=0.50 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd1 m1 samp_d m1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa1 p1 pos_b1 a vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb1 m1 pos_b1 b vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1 p1 neg_b1 b vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,8 +93,8 @@ xma1 m1 neg_b1 a vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.
 xc2_0 p2 m2 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc2_1 p2 m2 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv2 p2 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr2 m2 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd2 m2 samp_d m2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr2 m2 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.50 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd2 m2 samp_d m2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa2 p2 pos_b2 a vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2 m2 pos_b2 b vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb2 p2 neg_b2 b vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,8 +103,8 @@ xma2 m2 neg_b2 a vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.
 * capacitor 3, 1u
 xc3_0 p3 m3 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv3 p3 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr3 m3 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd3 m3 samp_d m3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsr3 m3 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd3 m3 samp_d m3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpa3 p3 pos_b3 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb3 m3 pos_b3 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpb3 p3 neg_b3 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -110,8 +113,8 @@ xma3 m3 neg_b3 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=
 * capacitor 4, 1u
 xc4_0 p4 m4 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xsv4 p4 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr4 m4 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd4 m4 samp_d m4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsr4 m4 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd4 m4 samp_d m4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpa4 p4 pos_b4 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb4 m4 pos_b4 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpb4 p4 neg_b4 b vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -121,8 +124,8 @@ xma4 m4 neg_b4 a vdd sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=
 * half unit: 2.5 um square, 12.5 fF
 xc5_0 p5 m5 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 xsv5 p5 samp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr5 m5 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsd5 m5 samp_d m5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr5 m5 samp_late r vdd sky130_fd_pr__pfet_01v8_lvt w=0.50 l=0.50 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd5 m5 samp_d m5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpa5 p5 pos_b5 a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb5 m5 pos_b5 b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb5 p5 neg_b5 b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

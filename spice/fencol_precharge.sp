@@ -20,7 +20,7 @@ xcb b vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
 * split into 1.5 um squares, whose larger edge share moves them by +25% and
 * -21% over the MIM corners against +17.6% and -15.7% for the unit, so that
 * C_R / u holds across the corners.
-xcr0 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50 $ 50 squares of 5.4 fF, 272 fF in all
+xcr0 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50 $ 47 squares of 5.4 fF, 256 fF in all
 xcr1 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 xcr2 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 xcr3 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
@@ -67,9 +67,6 @@ xcr43 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 xcr44 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 xcr45 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 xcr46 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
-xcr47 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
-xcr48 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
-xcr49 r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50
 
 * write driver, static on both write bitlines
 xw1n wdata_b wdata vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,6 +81,6 @@ xw3p wblb wbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4
 cpa a vss 2f
 cpb b vss 2f
 cpr r vss 2f
-* metal4 joining the 50 balance squares over their grounded bottom plates
+* metal4 joining the 47 balance squares over their grounded bottom plates
 cwcr r vss 6f
 .ends fencol_precharge

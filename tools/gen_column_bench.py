@@ -25,7 +25,7 @@ OP_CYCLES = 10
 ISOLATED = 3.8 * PERIOD  # after plate m opens in the guard cycle, before step 1
 ROWS = 16
 
-LEVEL_COUNTS = (16, 7, 8, 9)
+LEVEL_COUNTS = (16, 7, 8, 9, 0, 1)
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
 TEMPLATE_B = 0xFFFF
 
@@ -74,6 +74,8 @@ def sequence(full=True, level_deck=False):
         write(TEMPLATE_B, range(ROWS))
         for count in LEVEL_COUNTS:
             operate(spread_word(TEMPLATE_B, count, zeros_on=False), TEMPLATE_B, "count")
+        write(TEMPLATE_B & ~2, [1])
+        operate(2, TEMPLATE_B & ~2, "readback")
         idle(2)
         return cycles, operations
     if not full:
@@ -229,7 +231,8 @@ def level_measures(operations):
     """A - B before each decision, threshold positions, stack charges and
     the charge that the off share switches pass before their capacitor is
     shared."""
-    start = {op["expect"]: op["start_cycle"] * PERIOD + PERIOD / 2 for op in operations}
+    start = {(f"n{op['expect']}" if op["kind"] == "count" else "zero"):
+             op["start_cycle"] * PERIOD + PERIOD / 2 for op in operations}
     decision = lambda t0, k: t0 + 3.5 * PERIOD + k * PERIOD - 0.15
     # ngspice reads the current of a device name that does not exist as zero,
     # so these names must follow the device types in the cell and the DAC.
@@ -243,21 +246,30 @@ def level_measures(operations):
            ".save v(xcore.xcdac.p3) v(xcore.xcdac.m3)",
            "",
            "* A - B before each decision, mV"]
-    for count, t0 in start.items():
+    for label, t0 in start.items():
         for k in range(1, 6):
-            out.append(f".meas tran n{count}_d{k} find par('(v(xcore.a)-v(xcore.b))*1000')"
+            out.append(f".meas tran {label}_d{k} find par('(v(xcore.a)-v(xcore.b))*1000')"
                        f" at={decision(t0, k):g}n")
+    t0 = start["n0"]
+    for k in range(1, 5):
+        at = decision(t0, k)
+        out.append(f".meas tran n0_early{k} find par('(v(xcore.a)-v(xcore.b))*1000') at={at - 3:g}n")
+        out.append(f".meas tran n0_after{k} find par('(v(xcore.a)-v(xcore.b))*1000') at={at + 4.5:g}n")
     out += ["",
             "* threshold positions in counts, between two operations on one path",
             ".meas tran first_threshold param='7+n7_d1/(n7_d1-n8_d1)'"]
     for k, ideal in zip(range(1, 5), (7.5, 11.5, 9.5, 8.5)):
         out.append(f".meas tran scale{k}_mv param='n8_d{k}-n9_d{k}'")
         out.append(f".meas tran threshold{k}_error param='8+n8_d{k}/(n8_d{k}-n9_d{k})-{ideal}'")
+    for k, ideal in zip(range(1, 5), (7.5, 3.5, 1.5, 0.5)):
+        out.append(f".meas tran low_threshold{k}_error param='n0_d{k}/(n0_d{k}-n1_d{k})-{ideal}'")
+    out += ["* a stored zero with its input high, as an apparent count at decision 4",
+            ".meas tran zero_counts param='(n0_d4-zero_d4)/(n0_d4-n1_d4)'"]
     out += ["* decision 5 shares 16.5u against 15.5u at decision 4",
             ".meas tran n8_d5_counts param='-n8_d5/(scale4_mv*0.969)'",
             ".meas tran n9_d5_counts param='-n9_d5/(scale4_mv*0.969)'"]
     for count in (16, 8):
-        t0 = start[count]
+        t0 = start[f"n{count}"]
         evaluate, isolate = t0 + 2 * PERIOD, t0 + 3.5 * PERIOD
         out += ["",
                 f"* charge of one array and one replica stack, count {count}",
@@ -272,22 +284,26 @@ def level_measures(operations):
                 f".meas tran n{count}_a_min min v(xcore.a) from={evaluate:g}n to={isolate:g}n",
                 f".meas tran n{count}_r_iso find v(xcore.r) at={isolate:g}n",
                 f".meas tran n{count}_a_iso find v(xcore.a) at={isolate:g}n"]
-    t0 = start[8]
-    isolate = t0 + 3.5 * PERIOD + 0.5
-    out += ["",
-            "* off share switches from isolation to their own share, count 8",
-            f".meas tran p3_lift_mv max par('(v(xcore.xcdac.p3)-v(vdd))*1000')"
-            f" from={isolate:g}n to={t0 + 7 * PERIOD:g}n"]
-    into_a, into_b = [], []
-    for k in range(1, 5):
-        shared = t0 + (4 + k) * PERIOD
-        for s, side in (("pa", into_a), ("ma", into_a), ("pb", into_b), ("mb", into_b)):
-            out.append(f".meas tran leak_{s}{k} integ {switch.format(s, k)}"
-                       f" from={isolate:g}n to={shared:g}n")
-            side.append(f"leak_{s}{k}")
-    out += [f".meas tran leak_a_fc param='-({'+'.join(into_a)})*1e15'",
-            f".meas tran leak_b_fc param='-({'+'.join(into_b)})*1e15'",
-            ".meas tran leak_counts param='(leak_a_fc-leak_b_fc)/n8_q_array_fc'",
+    for label in ("n8", "n0"):
+        t0 = start[label]
+        isolate = t0 + 3.5 * PERIOD + 0.5
+        out += ["",
+                f"* off share switches from isolation to their own share, {label}",
+                f".meas tran {label}_p3_lift_mv max par('(v(xcore.xcdac.p3)-v(vdd))*1000')"
+                f" from={isolate:g}n to={t0 + 7 * PERIOD:g}n"]
+        into_a, into_b = [], []
+        for k in range(1, 5):
+            shared = t0 + (4 + k) * PERIOD
+            for s, side in (("pa", into_a), ("ma", into_a), ("pb", into_b), ("mb", into_b)):
+                out.append(f".meas tran {label}_leak_{s}{k} integ {switch.format(s, k)}"
+                           f" from={isolate:g}n to={shared:g}n")
+                side.append(f"{label}_leak_{s}{k}")
+        out += [f".meas tran {label}_leak_a_fc param='-({'+'.join(into_a)})*1e15'",
+                f".meas tran {label}_leak_b_fc param='-({'+'.join(into_b)})*1e15'",
+                f".meas tran {label}_leak_counts param='({label}_leak_a_fc-{label}_leak_b_fc)"
+                f"/n8_q_array_fc'"]
+    out += [".meas tran a_peak_mv max par('(v(xcore.a)-v(vdd))*1000')"
+            f" from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n",
             ".end"]
     return out
 
