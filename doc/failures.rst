@@ -301,6 +301,10 @@ decision 4, which should read +0.5 and -0.5 count.
      - +0.56, -0.46
 
 Every operation of the bench returned its count, the stored zero included.
+``signoff sim signoff/fencol.toml column --corner C --samples 0`` then
+converted every count exactly with no readback error at fs_hot and ss_cold,
+and ``pulse_trip`` held the sampled reference within -0.92% to +0.03% of the
+swing of R at the five corners.
 At ss_cold and sf_cold A - B still moves by about 2 mV (0.1 count) in the
 last 3 ns before the fourth decision, so the cold corners settle with less
 margin than the table shows. The figures come from ``signoff sim signoff/fencol.toml dac_levels --corner C
