@@ -302,7 +302,8 @@ decision 4, which should read +0.5 and -0.5 count.
 
 Every operation of the bench returned its count, the stored zero included.
 ``signoff sim signoff/fencol.toml column --corner C --samples 0`` then
-converted every count exactly with no readback error at fs_hot and ss_cold,
+converted every count exactly with no readback error at fs_hot, ss_cold and
+tt (8.82 pJ at tt),
 and ``pulse_trip`` held the sampled reference within -0.92% to +0.03% of the
 swing of R at the five corners.
 At ss_cold and sf_cold A - B still moves by about 2 mV (0.1 count) in the
