@@ -80,7 +80,7 @@ column-mismatch: setup rtl gds
 	signoff sim -j 4 tools/column_mismatch.toml column_mismatch --corner tt,ss_cold --samples $(SAMPLES)
 
 estimates: setup rtl gds
-	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance --corner $(CORNER)
+	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance share_switch --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Generated files

@@ -242,9 +242,9 @@ Its findings and their closure are listed below.
 
 The plan for the drawn array, the corner repairs, the model and the logic was
 read by one fresh reviewer against the specification, the locked limits and
-the sign-off command's documentation, with the landed netlists in hand. The
-findings that bear on the array and the corners are listed below. F1 and F4
-belong to the model and are closed with it.
+the sign-off command's documentation, with the landed netlists in hand and no
+simulation. The findings that bear on the array and the corners are listed
+below. F1 and F4 belong to the model and are closed with it.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +266,19 @@ belong to the model and are closed with it.
      - LVS of ``fencol_array`` in ``signoff run signoff/fencol_array.toml``;
        ``tests/test_generated.py`` checks the loaded copy against its
        generator.
+   * - F3
+     - ``bitline_step`` holds the DAC's sampling input high, so every plate p
+       sits at VDD and ``step_droop`` sees only the off leakage of the share
+       switches at Vgs = 0. The lift of plate p above VDD after isolation
+       happens only in an operation, so a repair aimed at the lift would not
+       move that row, and one aimed at the row could leave the lift.
+     - moderate
+     - The two are judged apart. The share switches are standard-threshold
+       pfet_01v8 at 0.15 um, which cuts the off leakage at VDD - 0.55 V from
+       86 to 3.2 nA/um at fs_hot. The lift is judged by the charge that the
+       off share switches pass between isolation and their own share.
+     - ``bitline_step`` at fs_hot (row ``step_droop``); ``dac_levels`` at
+       ff_hot and fs_hot prints ``p3_lift_mv`` and ``leak_counts``.
    * - F5
      - About 207 CPU minutes of work after the array and the model, 26
        minutes on eight packed cores before set-up, and a fault aimed at the

@@ -101,8 +101,218 @@ droop row is listed as unmet. Cutting this leakage needs either an off gate
 above the plates' level or a switch arrangement that keeps the plates near
 A and B, which is left for the corner work.
 
-9. First drawn array failed DRC
-===============================
+9. Share-switch leakage cut with standard-threshold devices
+===========================================================
+
+The off share switches of item 8 were replaced rather than lengthened. A DC
+bench on one micron of each candidate (``share_switch``) gives the off
+current from a plate at VDD into a node at VDD - 0.55 V at fs_hot, and the on
+conductance with both ends at 1.2 V at the cold corners, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Off at fs_hot (nA/um)
+     - On at ss_cold (uS/um)
+     - On at sf_cold (uS/um)
+   * - pfet_01v8_lvt, 0.5 um, as built before
+     - 86
+     - 76
+     - 71
+   * - pfet_01v8_lvt, 1 um
+     - 12
+     - 38
+     - 35
+   * - pfet_01v8_lvt, two of 0.5 um in series
+     - 30
+     - 38
+     - 35
+   * - pfet_01v8, 0.15 um
+     - 3.2
+     - 68
+     - 50
+
+A standard pfet has no overdrive near 1 V at the cold corners, but every
+share settles with both ends near the common level of A and B, which stays
+above about 1.2 V there. At that level the 0.15 um standard device conducts
+70 to 90% as well as the old switch, while a longer or stacked lvt device
+halves the conductance and still leaks four to ten times more. All 24 share
+switches became pfet_01v8 at 0.15 um with their widths kept. This was the
+first attempt on the ``step_droop`` row, and it met the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ``step_droop_pct`` at fs_hot
+     - Command
+   * - before
+     - pfet_01v8_lvt, 0.5 um
+     - 13.70%
+     - ``signoff sim signoff/fencol.toml bitline_step --corner fs_hot``
+   * - 1
+     - pfet_01v8, 0.15 um, same widths
+     - 2.39%
+     - ``signoff sim signoff/fencol.toml bitline_step --corner fs_hot --samples 0``
+
+The same run at the other corners gives 1.43% at tt, 1.26% at ss_cold,
+2.07% at ff_hot and 1.77% at sf_cold. The step from VDD at fs_hot fell from
+28.0 to 26.3 mV with the change, because the old off switches from A to the
+plates m (at R) had also drained A during the first evaluation. All figures
+are from the schematic.
+
+10. Thresholds follow the MIM corner
+====================================
+
+The gain error of item 6 had two suspects: the part of C_R that is not MIM,
+and the dip of R at the end of the pulse, which runs the replica stacks at a
+lower drain voltage than the array stacks. A new bench (``dac_levels``)
+writes all ones and converts the counts 16, 7, 8, 9, 0 and 1, then reads back
+one stored zero. It prints A - B
+before each decision, the threshold positions found between the operations
+at 8 and 9 (which share a path up to decision 4), and the charge of one array
+stack and one replica stack in the same pulse. With the switches of item 9
+in place and the old balance capacitor, it gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest R in the pulse (V)
+     - Array over replica stack charge, count 16
+     - First threshold (counts)
+     - Threshold errors 2 to 4 (counts)
+   * - tt
+     - 1.099
+     - 1.0053
+     - 7.71
+     - +0.18 to +0.27
+   * - ss_cold
+     - 0.843
+     - 1.0079
+     - 7.91
+     - +0.45 to +0.64
+   * - ff_hot
+     - 1.259
+     - 1.005
+     - 7.43
+     - -0.17 to -0.14
+   * - fs_hot
+     - 1.121
+     - 1.004
+     - 7.66
+     - +0.15 to +0.18
+   * - sf_cold
+     - 0.666
+     - 1.018
+     - 7.67
+     - +0.17 to +0.26
+
+The dip of R moves the charge ratio by 0.3% at ss_cold and 1.3% at sf_cold,
+and sf_cold converts like tt, so the dip is not the cause. The gain follows
+the MIM corner instead (high at ss_cold, low at ff_hot). The kit's MIM corner
+moves both the capacitance per area and the edge growth, so a 3.39 um unit
+moves by +17.6% and -15.7%, while the single 11.2 um balance square moved by
+only +13.4% and -12.5%. The junctions and wire on R, about 105 fF as worked
+out from the gain at tt, do not move with it at all.
+The balance capacitor was split into squares of 1.5 um, whose larger edge
+share moves them by about +25% and -21%, which makes up for the fixed part of
+C_R. The metal4 that joins them is carried as 6 fF of wire on R. The count of
+squares was set again in item 12 and the thresholds that resulted are listed
+there. The match rests on the kit's corner model of the MIM edge growth. If
+silicon moves the edge less than the model does, the balance squares
+over-correct and the corner gain error changes sign. The figures above come
+from ``signoff sim signoff/fencol.toml dac_levels --corner C --samples 0`` on
+the schematic, with the balance capacitor and sampling switches of the
+previous design.
+
+11. Plate p above VDD after isolation
+=====================================
+
+After isolation the plate-m switch's charge lifts the floating plate p of the
+unshared capacitors above VDD (88 mV at tt, 130 mV at ff_hot and 115 mV at
+fs_hot on the 1u capacitor), so the share switches on it conduct forward.
+``dac_levels`` integrates the current of the off share switches of the
+capacitors 4u to 1u from isolation to their own share, in the operation at
+count 8, and prints the difference of the charge into A and into B in counts
+of one array stack's charge (``leak_counts``). With the old lvt switches it
+was -0.012 count at ff_hot and -0.011 at fs_hot, from a run of the old DAC
+with the switch names in the deck changed to the lvt device. With the
+switches of items 9 and 12 it is -0.0017 and -0.0003. This is far below the
+0.05 count that would move a threshold, so no change was made for the lift
+itself.
+
+12. Stored zeros read as one at fs_hot
+======================================
+
+With items 9 and 10 in place, ``column`` at fs_hot read every stored zero as
+one (8 readback errors) and one count high, while ss_cold converted every
+count exactly. ``dac_levels`` with the counts 0 and 1 placed the fourth
+threshold of the all-low path 0.5 count low, against 0.23 count low for the
+previous design, and A - B kept falling by about 0.1 mV/ns in the settled
+part of each step. At count 0 a shared plate m sits at the level of A, up to
+0.4 V above R, and the off sampling switches (pfet_01v8_lvt, 0.35 um) leaked
+from it into R. The sampling switches and their dummies are now 0.5 um
+long, where the off lvt device leaks 86 nA/um at fs_hot (``share_switch``),
+and the balance capacitor was set to 47 squares to take up the 2% of gain
+that the longer switches moved at tt.
+
+The table below gives the thresholds of the design as it stands. The high
+path errors are those of decisions 1 to 4 against 7.5, 11.5, 9.5 and 8.5,
+found between the counts 8 and 9. The low path errors are those of decisions
+2 to 4 against 3.5, 1.5 and 0.5, found between the counts 0 and 1. The last
+column is A - B before the fifth decision at the counts 8 and 9, scaled from
+decision 4, which should read +0.5 and -0.5 count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First threshold (counts)
+     - High path errors (counts)
+     - Low path errors (counts)
+     - Fifth decision at 8 and 9 (counts)
+   * - tt
+     - 7.523
+     - -0.094 to +0.019
+     - -0.097 to -0.045
+     - +0.55, -0.47
+   * - ss_cold
+     - 7.519
+     - +0.002 to +0.073
+     - -0.178 to -0.096
+     - +0.52, -0.52
+   * - ff_hot
+     - 7.420
+     - -0.209 to -0.079
+     - -0.118 to +0.008
+     - +0.65, -0.33
+   * - fs_hot
+     - 7.447
+     - -0.140 to -0.053
+     - -0.155 to +0.012
+     - +0.59, -0.38
+   * - sf_cold
+     - 7.483
+     - -0.047 to -0.010
+     - -0.164 to -0.134
+     - +0.56, -0.46
+
+Every operation of the bench returned its count, the stored zero included.
+``signoff sim signoff/fencol.toml column --corner C --samples 0`` then
+converted every count exactly with no readback error at fs_hot, ss_cold and
+tt (8.82 pJ at tt),
+and ``pulse_trip`` held the sampled reference within -0.92% to +0.03% of the
+swing of R at the five corners.
+At ss_cold and sf_cold A - B still moves by about 2 mV (0.1 count) in the
+last 3 ns before the fourth decision, so the cold corners settle with less
+margin than the table shows. The figures come from ``signoff sim signoff/fencol.toml dac_levels --corner C
+--samples 0`` on the schematic.
+
+13. First drawn array failed DRC
+================================
 
 The first GDS from ``layout/fencol_array.py`` failed both DRC decks in
 ``signoff run signoff/fencol_array.toml --only drc,lvs``. The local
@@ -117,7 +327,7 @@ by 0.045 um, the second cross-coupling contact by a further 0.06 um, and the
 straps run 0.3 um past the outer rows. The row pitch grew from 3.60 to
 3.70 um, and both decks then found no error.
 
-10. Array LVS could not find the cell
+14. Array LVS could not find the cell
 =====================================
 
 LVS stopped with "the schematic of fencol_array has no .subckt fencol_cell".
@@ -126,7 +336,7 @@ configuration now gives the array two schematic files, ``spice/fencol_array.sp``
 and ``spice/fencol_cell.sp``, and the cell holds devices only, so the wire
 capacitors it used to carry no longer reach the LVS reference.
 
-11. Netgen reads the words after a ``$`` comment
+15. Netgen reads the words after a ``$`` comment
 ================================================
 
 Netgen run by hand on ``spice/fencol_cell.sp`` prints "Token "$" is not a
@@ -137,7 +347,7 @@ schematic before netgen sees it, so its LVS is not affected, and no reason in
 ``spice/`` holds an ``=``. A reason that needs one must go on a ``*`` line
 directly above its device.
 
-12. Column codes at the ends of the range on the extracted array
+16. Column codes at the ends of the range on the extracted array
 ================================================================
 
 ``signoff sim signoff/fencol.toml column --corner tt`` on the extracted array
@@ -154,7 +364,7 @@ the replica's two column loads raised to 16.1 fF, ``pulse_trip`` at tt read
 code 16 at full scale on the extraction again. The low counts were not rerun.
 The replica's column wire loads are to be set from the extraction.
 
-13. Write margin lost at sf_cold through the write driver
+17. Write margin lost at sf_cold through the write driver
 =========================================================
 
 ``write_margin`` at sf_cold with 30 samples gave write margins of 17 to

@@ -13,6 +13,9 @@ the trip level, the swing of R and the sampled reference.
 benches/column_mismatch.sp is the short deck for mismatch samples: the
 stored-zero word (count 8) and counts 0, 7, 15 and 16, with A minus B before
 the last decision at counts 8, 15 and 16 for benches/mismatch_post.py.
+benches/dac_levels.sp writes all ones and converts the counts 16, 7, 8 and 9,
+for A - B before each decision, the threshold positions and the charges of
+one array and one replica stack.
 Run it again after changing a sequence: python3 tools/gen_column_bench.py
 """
 from pathlib import Path
@@ -26,6 +29,7 @@ ISOLATED = 3.8 * PERIOD  # after plate m opens in the guard cycle, before step 1
 LAST_DECISION = 8.45 * PERIOD  # 0.5 ns before the fifth comparator clock
 ROWS = 16
 
+LEVEL_COUNTS = (16, 7, 8, 9, 0, 1)
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
 TEMPLATE_B = 0xFFFF
 
@@ -70,6 +74,14 @@ def sequence(mode="column"):
     cycles.append({"rst": 1})
     cycles.append({"rst": 1})
     idle()
+    if mode == "levels":
+        write(TEMPLATE_B, range(ROWS))
+        for count in LEVEL_COUNTS:
+            operate(spread_word(TEMPLATE_B, count, zeros_on=False), TEMPLATE_B, "count")
+        write(TEMPLATE_B & ~2, [1])
+        operate(2, TEMPLATE_B & ~2, "readback")
+        idle(2)
+        return cycles, operations
     if mode == "pulse":
         write(TEMPLATE_B, range(ROWS))
         operate(0xFFFF, TEMPLATE_B, "count")
@@ -117,7 +129,9 @@ TITLES = {"column": ("FENCOL column, whole core with the SAR logic in d_cosim",
           "pulse": ("FENCOL read pulse, one full-scale operation with the SAR logic",
                     "pulse_trip.sp", "Trip level, swing of R and sampled reference"),
           "mismatch": ("FENCOL column, short conversion deck for mismatch samples",
-                       "column_mismatch.sp", "Counts 0, 7, 8, 15 and 16 with decision levels")}
+                       "column_mismatch.sp", "Counts 0, 7, 8, 15 and 16 with decision levels"),
+          "levels": ("FENCOL DAC levels, A - B before each decision and stack charges",
+                     "dac_levels.sp", "Decision levels, thresholds and stack charges")}
 
 
 def deck(mode="column"):
@@ -218,6 +232,8 @@ def deck(mode="column"):
             out.append(f".meas tran last_ab_{count} param='last_b_{count}-last_a_{count}'")
         out.append(".end")
         return "\n".join(out) + "\n"
+    if mode == "levels":
+        return "\n".join(out + level_measures(operations)) + "\n"
     full = max(range(len(operations)), key=lambda k: operations[k]["expect"])
     t0 = operations[full]["start_cycle"] * PERIOD + PERIOD / 2
     out += ["",
@@ -239,6 +255,87 @@ def deck(mode="column"):
             f".meas tran trip_error param='op{full}_err/vdd'",
             ".end"]
     return "\n".join(out) + "\n"
+
+
+def level_measures(operations):
+    """A - B before each decision, threshold positions, stack charges and
+    the charge that the off share switches pass before their capacitor is
+    shared."""
+    start = {(f"n{op['expect']}" if op["kind"] == "count" else "zero"):
+             op["start_cycle"] * PERIOD + PERIOD / 2 for op in operations}
+    decision = lambda t0, k: t0 + 3.5 * PERIOD + k * PERIOD - 0.15
+    # ngspice reads the current of a device name that does not exist as zero,
+    # so these names must follow the device types in the cell and the DAC.
+    stack = "@m.xcore.{}.xcell0.xra_q.msky130_fd_pr__nfet_01v8[id]"
+    switch = "@m.xcore.xcdac.x{}{}.msky130_fd_pr__pfet_01v8[id]"
+    out = ["",
+           "* stack and switch currents",
+           ".save " + " ".join(stack.format(c) for c in ("xarray", "xreplica")),
+           ".save " + " ".join(switch.format(s, k) for k in range(1, 5)
+                               for s in ("pa", "ma", "pb", "mb")),
+           ".save v(xcore.xcdac.p3) v(xcore.xcdac.m3)",
+           "",
+           "* A - B before each decision, mV"]
+    for label, t0 in start.items():
+        for k in range(1, 6):
+            out.append(f".meas tran {label}_d{k} find par('(v(xcore.a)-v(xcore.b))*1000')"
+                       f" at={decision(t0, k):g}n")
+    t0 = start["n0"]
+    for k in range(1, 5):
+        at = decision(t0, k)
+        out.append(f".meas tran n0_early{k} find par('(v(xcore.a)-v(xcore.b))*1000') at={at - 3:g}n")
+        out.append(f".meas tran n0_after{k} find par('(v(xcore.a)-v(xcore.b))*1000') at={at + 4.5:g}n")
+    out += ["",
+            "* threshold positions in counts, between two operations on one path",
+            ".meas tran first_threshold param='7+n7_d1/(n7_d1-n8_d1)'"]
+    for k, ideal in zip(range(1, 5), (7.5, 11.5, 9.5, 8.5)):
+        out.append(f".meas tran scale{k}_mv param='n8_d{k}-n9_d{k}'")
+        out.append(f".meas tran threshold{k}_error param='8+n8_d{k}/(n8_d{k}-n9_d{k})-{ideal}'")
+    for k, ideal in zip(range(1, 5), (7.5, 3.5, 1.5, 0.5)):
+        out.append(f".meas tran low_threshold{k}_error param='n0_d{k}/(n0_d{k}-n1_d{k})-{ideal}'")
+    out += ["* a stored zero with its input high, as an apparent count at decision 4",
+            ".meas tran zero_counts param='(n0_d4-zero_d4)/(n0_d4-n1_d4)'"]
+    out += ["* decision 5 shares 16.5u against 15.5u at decision 4",
+            ".meas tran n8_d5_counts param='-n8_d5/(scale4_mv*0.969)'",
+            ".meas tran n9_d5_counts param='-n9_d5/(scale4_mv*0.969)'"]
+    for count in (16, 8):
+        t0 = start[f"n{count}"]
+        evaluate, isolate = t0 + 2 * PERIOD, t0 + 3.5 * PERIOD
+        out += ["",
+                f"* charge of one array and one replica stack, count {count}",
+                f".meas tran n{count}_q_array integ {stack.format('xarray')}"
+                f" from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_q_replica integ {stack.format('xreplica')}"
+                f" from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_q_array_fc param='n{count}_q_array*1e15'",
+                f".meas tran n{count}_q_replica_fc param='n{count}_q_replica*1e15'",
+                f".meas tran n{count}_q_ratio param='n{count}_q_array_fc/n{count}_q_replica_fc'",
+                f".meas tran n{count}_r_min min v(xcore.r) from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_a_min min v(xcore.a) from={evaluate:g}n to={isolate:g}n",
+                f".meas tran n{count}_r_iso find v(xcore.r) at={isolate:g}n",
+                f".meas tran n{count}_a_iso find v(xcore.a) at={isolate:g}n"]
+    for label in ("n8", "n0"):
+        t0 = start[label]
+        isolate = t0 + 3.5 * PERIOD + 0.5
+        out += ["",
+                f"* off share switches from isolation to their own share, {label}",
+                f".meas tran {label}_p3_lift_mv max par('(v(xcore.xcdac.p3)-v(vdd))*1000')"
+                f" from={isolate:g}n to={t0 + 7 * PERIOD:g}n"]
+        into_a, into_b = [], []
+        for k in range(1, 5):
+            shared = t0 + (4 + k) * PERIOD
+            for s, side in (("pa", into_a), ("ma", into_a), ("pb", into_b), ("mb", into_b)):
+                out.append(f".meas tran {label}_leak_{s}{k} integ {switch.format(s, k)}"
+                           f" from={isolate:g}n to={shared:g}n")
+                side.append(f"{label}_leak_{s}{k}")
+        out += [f".meas tran {label}_leak_a_fc param='-({'+'.join(into_a)})*1e15'",
+                f".meas tran {label}_leak_b_fc param='-({'+'.join(into_b)})*1e15'",
+                f".meas tran {label}_leak_counts param='({label}_leak_a_fc-{label}_leak_b_fc)"
+                f"/n8_q_array_fc'"]
+    out += [".meas tran a_peak_mv max par('(v(xcore.a)-v(vdd))*1000')"
+            f" from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n",
+            ".end"]
+    return out
 
 
 if __name__ == "__main__":
