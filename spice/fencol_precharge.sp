@@ -7,7 +7,11 @@
 xpa    a    pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.65 V back on 0.8 pF in under 3 ns at ss_cold
 xpb    b    pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr    r    pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprblb rblb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The array's RBLB is never read and runs beside RBL with 7 fF of coupling in
+* the drawn array. It is held at VDD rather than precharged, because a
+* floating RBLB falls to ground under the stored zeros' stacks and lifts A
+* by about half a count.
+xprblb rblb vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 stacks drop it by under 0.1 V
 
 * bitline loads
 * A and B get the same MIM, so C_A = C_B by construction; about 0.72 pF each

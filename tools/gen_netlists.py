@@ -72,9 +72,11 @@ def replica():
         lines.append(f"xcell{i} rwl{i} vdd vdd vss rbl rblb vdd vss fencol_cell_loaded")
     lines.append("")
     lines.append("* wire loads")
-    lines.append("* two column wires, 16 rows of 5 um in metal2 at 0.12 fF/um")
+    lines.append("* The replica stands for a drawn copy of the array. Each column wire carries")
+    lines.append("* what the extraction adds to the array's RBL over its schematic at tt")
+    lines.append("* (bitline_capacitance), which makes C_B equal to C_A.")
     for net in ("rbl", "rblb"):
-        lines.append(f"c{net} {net} vss 9.6f")
+        lines.append(f"c{net} {net} vss 14.0f")
     lines.append(".ends fencol_replica")
     return lines
 
