@@ -61,10 +61,11 @@ as built and the run that exercises it.
      - A transmission gate has a dead band near 1 V at ss_cold, so V_ref is
        7 to 14% low.
      - serious
-     - R, A, B and plate m are switched by pfet_01v8_lvt devices, scaled
-       with their capacitor: 0.35 um long for sampling and 0.5 um long for
-       sharing, to hold their leakage at fs_hot. Plate p opens before plate
-       m, and a half-size dummy takes up the plate-m switch's charge.
+     - Plate m samples R through pfet_01v8_lvt devices 0.5 um long, scaled
+       with their capacitor. The share switches are standard pfet_01v8 at
+       0.15 um, because a share settles with both ends near the common level
+       of A and B, 1.2 V or more at ss_cold. Plate p opens before plate m,
+       and a half-size dummy takes up the plate-m switch's charge.
      - ``pulse_trip`` prints ``vref_error_pct`` (sampled V_ref against the
        swing of R at isolation) at every corner; project row ``vref_error``.
    * - R5

@@ -362,7 +362,10 @@ R and on B, so the array's charge per count on A no longer matches the
 replica's on R, and C_A and C_B are no longer equal. In a scratch copy with
 the replica's two column loads raised to 16.1 fF, ``pulse_trip`` at tt read
 code 16 at full scale on the extraction again. The low counts were not rerun.
-The replica's column wire loads are to be set from the extraction.
+``bitline_capacitance`` at tt then gave C_A = 788.5 fF on the extraction
+against C_B = 784.1 fF, and the replica's two column wires were raised from
+9.6 to 14.0 fF, which makes C_B equal to C_A. The low counts had a cause of
+their own (item 18).
 
 17. Write margin lost at sf_cold through the write driver
 =========================================================
@@ -380,3 +383,23 @@ values. The WBLB inverter in ``fencol_precharge`` now takes WDATA. With it,
 ``signoff sim signoff/fencol.toml write_margin --corner C --samples 30`` gave
 a lowest write margin of 621 mV at sf_cold and 275 mV at fs_hot, now the
 lowest corner, and ``write_margin_noise`` gave 887 mV at sf_cold (schematic).
+
+18. Stored zeros lift A through the array's RBLB on the extraction
+==================================================================
+
+With the DAC of items 9 to 12 and the replica loads of item 16,
+``signoff sim tools/column_mismatch.toml column_mismatch --corner tt,ss_cold``
+on the extracted array read count 0 as 1 at both corners, and the stored-zero
+word (count 8) as 9 at tt. Every count converted exactly on the schematic.
+The extraction holds 7.0 fF of coupling between RBL and RBLB, which run side
+by side on metal2. The array's RBLB is precharged and left floating, and
+with the stored zeros' stacks open it falls from VDD towards ground, because
+its own capacitance is only some tens of fF. Through the coupling that lifts
+A by about 16 mV, half a count. RBLB of the array is never read, so its
+precharge device is now a 4 um pfet that is always on and holds it at VDD.
+The same run then converted counts 0, 7, 8, 15 and 16 exactly at both
+corners, with the last decision at count 16 0.49 count (tt) and 0.33 count
+(ss_cold) above its threshold. The held RBLB draws the stored zeros' stack
+current from the supply during the pulse, which raised the stored-zero
+operation at tt from 9.03 to 9.26 pJ.
+

@@ -22,7 +22,7 @@ def test_netlist_matches_generator(name, build):
 
 
 @pytest.mark.parametrize("name,mode", [("column", "column"), ("pulse_trip", "pulse"),
-                                       ("column_mismatch", "mismatch")])
+                                       ("column_mismatch", "mismatch"), ("dac_levels", "levels")])
 def test_deck_matches_generator(name, mode):
     committed = (ROOT / "benches" / f"{name}.sp").read_text()
     assert committed == gen_column_bench.deck(mode)
