@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from column_post import MeasureError, figures, read_operations
+from column_post import MeasureError, figures, logic_level, read_operations
 
 LEVEL = re.compile(r"^\s*last_ab_(\d+)\s*=\s*(\S+)")
 COUNTS = (8, 15, 16)
@@ -29,6 +29,20 @@ def read_levels(text):
     if missing:
         raise MeasureError(f"no last-decision level at count {', '.join(map(str, missing))}")
     return levels
+
+
+def same_last_path(operations, vdd):
+    """Counts 15 and 16 share their first four decisions when both codes are
+    15 or 16; only then is their level difference one count."""
+    codes = {}
+    for index, record in enumerate(operations):
+        expect = int(round(record["expect"]))
+        if expect in (15, 16):
+            codes[expect] = sum(logic_level(record[f"b{bit}"], vdd, f"operation {index} bit {bit}")
+                                << bit for bit in range(5))
+    if sorted(codes) != [15, 16]:
+        raise MeasureError("no operation at count 15 or 16")
+    return all(code in (15, 16) for code in codes.values())
 
 
 def margins(levels):
@@ -54,8 +68,14 @@ def main():
         return 2
     try:
         text = (Path(folder) / "run.log").read_text()
-        result = figures(read_operations(text), float(vdd))
-        result.update(margins(read_levels(text)))
+        operations = read_operations(text)
+        result = figures(operations, float(vdd))
+        levels = read_levels(text)
+        if same_last_path(operations, float(vdd)):
+            result.update(margins(levels))
+        else:
+            print("mismatch_post: counts 15 and 16 part before the fifth decision,"
+                  " so no margin is printed", file=sys.stderr)
     except (OSError, ValueError, MeasureError) as problem:
         print(f"mismatch_post: {problem}", file=sys.stderr)
         return 1

@@ -17,10 +17,10 @@ from test_column_post import operation_lines  # noqa: E402
 VDD = 1.8
 
 
-def log_lines(levels):
+def log_lines(levels, codes=(8, 0, 7, 15, 16)):
     lines = []
-    for index, count in enumerate((8, 0, 7, 15, 16)):
-        lines += operation_lines(index, count, count)
+    for index, (count, code) in enumerate(zip((8, 0, 7, 15, 16), codes)):
+        lines += operation_lines(index, code, count)
     lines += [f"last_ab_{count} = {value}" for count, value in levels.items()]
     return lines
 
@@ -53,6 +53,17 @@ def test_gain_low_at_the_top():
     assert result["last_scale_mv"] == pytest.approx(10.0)
     assert result["margin16_counts"] == pytest.approx(0.1)
     assert result["margin8_counts"] == pytest.approx(0.4)
+
+
+def test_parted_paths_print_codes_only(tmp_path):
+    # 15 read as 14 takes the low branch at the fourth decision
+    result = run_post(tmp_path, log_lines({8: 4e-3, 15: 14.7e-3, 16: -5.3e-3},
+                                          codes=(8, 0, 7, 14, 15)))
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["max_error_counts"]) == 1
+    assert "margin16_counts" not in printed
+    assert "part before the fifth decision" in result.stderr
 
 
 # ---------------------------------------------------------------------------
