@@ -106,7 +106,8 @@ as built and the run that exercises it.
      - Switches are scaled with their capacitor and the balance capacitor on
        R absorbs the parasitics of R; the plate-m parasitic is carried as an
        explicit capacitor in ``fencol_cdac``.
-     - ``column`` at every corner. The model is not built yet.
+     - ``column`` and ``dac_levels`` at every corner. The model is not
+       built yet.
    * - R11
      - Decisions 4 and 5 have no redundancy.
      - moderate
@@ -157,10 +158,11 @@ The second review read the plan and found two cases. Both held for the plan.
      - No configuration checks DRC and LVS of the drawn array, so an array
        with a spacing error still passes every row.
      - serious
-     - Not built yet: the array is not drawn. Once it is, ``fencol_array``
-       gets a configuration of kind analog of its own with one short bench
-       on the extracted array.
-     - Listed in ``signoff/pending`` as ``array_layout``.
+     - ``signoff/fencol_array.toml`` (kind analog) holds the drawn array to
+       zero DRC errors in both decks, an LVS match and ``array_step`` on the
+       extraction, and a planted layout fault (an open read-stack contact)
+       that LVS catches.
+     - ``signoff run signoff/fencol_array.toml`` in CI.
 
 4. Findings of the review of the changed plan
 =============================================
@@ -223,8 +225,9 @@ Its findings and their closure are listed below.
    * - N8
      - The kind-analog configuration for the array names no bench.
      - moderate
-     - Not built yet, with the array layout.
-     - ``array_layout`` in ``signoff/pending``.
+     - ``array_step`` pulses row 0, the row farthest from the bitline taps,
+       once from VDD on the extracted array.
+     - ``array_step_spread`` at every corner with 30 samples.
    * - N9
      - START and WEN on the same idle edge is undefined.
      - minor
