@@ -7,33 +7,20 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 from snm import Butterfly, SnmError, write_margin  # noqa: E402
+from test_snm import butterfly as hold_curves, inverter, sweep  # noqa: E402
 
 VDD  = 1.8
-STEP = 1e-3
 
 
 # ---------------------------------------------------------------------------
 # Curves
 # ---------------------------------------------------------------------------
-
-def sweep(stop=VDD, step=STEP):
-    return np.round(np.arange(0.0, stop + step / 2, step), 9)
-
-
-def inverter(x, threshold, gain):
-    return np.clip(VDD / 2 - gain * (x - threshold), 0.0, VDD)
-
-
-def hold_curves(threshold_q, threshold_qb, gain, stop=VDD):
-    x = sweep(stop)
-    return Butterfly(x, inverter(x, threshold_qb, gain), inverter(x, threshold_q, gain))
-
 
 def written_low(x, top):
     """Write-mode curve of the node being written low: output falls linearly
