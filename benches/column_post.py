@@ -83,21 +83,25 @@ def figures(operations, vdd):
             "energy_pj": costliest * 1e12}
 
 
-def main():
+def report(tool, measure):
+    """Runs measure(log text, vdd) on the run's log and prints its figures."""
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
-        print("column_post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        print(f"{tool}: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
-    log = Path(folder) / "run.log"
     try:
-        result = figures(read_operations(log.read_text()), float(vdd))
+        result = measure((Path(folder) / "run.log").read_text(), float(vdd))
     except (OSError, ValueError, MeasureError) as problem:
-        print(f"column_post: {problem}", file=sys.stderr)
+        print(f"{tool}: {problem}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return report("column_post", lambda text, vdd: figures(read_operations(text), vdd))
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # ---------------------------------------------------------------------------
 # mismatch_post.py  -  Codes and last-decision levels of one sample
 # ---------------------------------------------------------------------------
-import os
 import re
 import sys
-from pathlib import Path
 
-from column_post import MeasureError, figures, logic_level, read_operations
+from column_post import MeasureError, figures, logic_level, read_operations, report
 
 LEVEL = re.compile(r"^\s*last_ab_(\d+)\s*=\s*(\S+)")
 COUNTS = (8, 15, 16)
@@ -60,28 +58,20 @@ def margins(levels):
             "margin16_counts": levels[16] / scale}
 
 
+def measure(text, vdd):
+    operations = read_operations(text)
+    result = figures(operations, vdd)
+    levels = read_levels(text)
+    if same_last_path(operations, vdd):
+        result.update(margins(levels))
+    else:
+        print("mismatch_post: counts 15 and 16 part before the fifth decision,"
+              " so no margin is printed", file=sys.stderr)
+    return result
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("mismatch_post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    try:
-        text = (Path(folder) / "run.log").read_text()
-        operations = read_operations(text)
-        result = figures(operations, float(vdd))
-        levels = read_levels(text)
-        if same_last_path(operations, float(vdd)):
-            result.update(margins(levels))
-        else:
-            print("mismatch_post: counts 15 and 16 part before the fifth decision,"
-                  " so no margin is printed", file=sys.stderr)
-    except (OSError, ValueError, MeasureError) as problem:
-        print(f"mismatch_post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("mismatch_post", measure)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 from snm import Butterfly, SnmError, write_margin  # noqa: E402
-from test_snm import butterfly as hold_curves, inverter, sweep  # noqa: E402
+from test_snm import butterfly as hold_curves, inverter, sweep, write  # noqa: E402
 
 VDD  = 1.8
 
@@ -48,14 +48,6 @@ def zero_answer(top):
     # Curve B meets q = qb at top / (1 + top / VDD), curve A at 0.9 V, and the
     # gap grows away from that line, so the square sits on it.
     return (0.9 - top / (1.0 + top / VDD))
-
-
-def write(path, curves, header=True):
-    lines = [" v-sweep  v(x1.qb)  v(x2.q)"] if header else []
-    for row in zip(curves.sweep, curves.forced_q, curves.forced_qb):
-        lines.append(" ".join(f"{value:.10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def run_post(folder, mode, vdd=VDD):
