@@ -252,8 +252,22 @@ def deck(mode="column"):
             f".meas tran pulse_width trig v(xcore.pulse) val='vdd/2' rise=1 from={t0:g}n"
             f" targ v(xcore.pulse) val='vdd/2' fall=1 from={t0:g}n",
             ".meas tran pulse_ns param='pulse_width*1e9'",
-            f".meas tran trip_error param='op{full}_err/vdd'",
-            ".end"]
+            f".meas tran trip_error param='op{full}_err/vdd'"]
+    if mode == "pulse":
+        out += ["",
+                "* waveforms of the full-scale operation",
+                "* A batch run repeats the analysis after the control block, and a second",
+                "* transient breaks the co-simulated logic, so the block ends ngspice.",
+                ".save v(cmp_clk) v(dec)",
+                ".control",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                "run",
+                "wrdata operation.txt v(xcore.a) v(xcore.b) v(xcore.r) v(xcore.xpulse.t)"
+                " v(xcore.pulse) v(xcore.samp_i) v(cmp_clk) v(dec)",
+                "quit",
+                ".endc"]
+    out.append(".end")
     return "\n".join(out) + "\n"
 
 
