@@ -6,13 +6,18 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "fencol_sar.sv"
-BENCH = ROOT / "tests" / "cases" / "sar_tb.sv"
+COLUMN = ROOT / "tests" / "cases" / "fencol_column_standin.sv"
 
-# Guards against a hung simulator only. The testbench ends itself on
-# simulated time.
+sys.path.insert(0, str(ROOT / "benches"))
+import sar_logic  # noqa: E402
+
+# Guards against a hung compiler only
 HANG_SECONDS = 600
 
 
@@ -47,22 +52,13 @@ def test_module_compiles_alone(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Self-checking testbench
+# Benches on the ideal column
 # ----------------------------------------------------------------------------
+# The ideal column compares exact counts, so a miss here is the logic's own and
+# not the real-number model's.
 
-def test_sar_testbench(tmp_path):
-    image = tmp_path / "sar_tb.vvp"
-    compile_sources(image, RTL, BENCH)
-
-    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True,
-                            text=True, timeout=HANG_SECONDS, cwd=tmp_path)
-    log = result.stdout + result.stderr
-    lines = log.splitlines()
-    assert result.returncode == 0, log
-    assert not [line for line in lines if line.startswith(("ERROR", "FAIL"))], log
-    assert any(line.startswith("PASS sar_tb") for line in lines), log
-
-    figures = dict(re.findall(r"^(\w+) = (\d+)$", log, re.MULTILINE))
-    assert figures.get("failures") == "0", log
-    assert figures.get("unknown_samples") == "0", log
-    assert int(figures.get("operations", 0)) >= 20, log
+@pytest.mark.parametrize("top, figure", [("fencol_sar_tb", "failures"),
+                                         ("fencol_reset_tb", "unknown_outputs")])
+def test_bench_on_ideal_column(tmp_path, top, figure):
+    sources = [RTL, COLUMN, ROOT / "tb" / f"{top}.sv"]
+    assert sar_logic.run_bench(top, sources, figure, tmp_path) == 0

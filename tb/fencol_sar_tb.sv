@@ -1,13 +1,13 @@
 // ============================================================================
-// sar_tb.sv  -  Self-checking testbench for fencol_sar
+// fencol_sar_tb.sv  -  Self-checking bench of the SAR logic and column
 // ============================================================================
 
 `timescale 1ns/1ps
 
-module sar_tb;
+module fencol_sar_tb;
 
     // ------------------------------------------------------------------------
-    // Device under test
+    // Logic and column
     // ------------------------------------------------------------------------
 
     logic        clk     = 1'b0;
@@ -17,8 +17,6 @@ module sar_tb;
     logic        wen     = 1'b0;
     logic [15:0] wsel    = 16'h0000;
     logic        wdata   = 1'b0;
-    logic        dec     = 1'b0;
-    logic        trip    = 1'b0;
 
     wire  [4:0]  code;
     wire         done, err, busy;
@@ -28,13 +26,31 @@ module sar_tb;
     wire  [15:0] wsel_c;
     wire         wdata_c;
     wire  [15:0] in_c;
+    wire         dec, trip;
+    wire         column_dec, column_trip;
 
     fencol_sar dut (.*);
 
+    fencol_column column (
+        .pre_b   (pre_b),
+        .rfsh    (rfsh),
+        .eval    (eval),
+        .samp    (samp),
+        .pos     (pos),
+        .neg     (neg),
+        .cmp_clk (cmp_clk),
+        .wen_c   (wen_c),
+        .wsel_c  (wsel_c),
+        .wdata_c (wdata_c),
+        .in_c    (in_c),
+        .dec     (column_dec),
+        .trip    (column_trip)
+    );
+
     always #5 clk = ~clk;
 
-    int failures        = 0;
-    int unknown_samples = 0;
+    int failures   = 0;
+    int operations = 0;
 
     task automatic fail(input string what);
         failures++;
@@ -42,48 +58,29 @@ module sar_tb;
     endtask
 
     // ------------------------------------------------------------------------
-    // Core stand-in
+    // Overrides between column and logic
     // ------------------------------------------------------------------------
 
-    logic [15:0] stored       = 16'h0000;
-    logic        trip_enabled = 1'b1;
-    logic        wrong_last   = 1'b0;
-    logic [5:1]  decision     = 5'b00000;
-    int          step         = 0;
+    // The late trip is the column's own trip moved past the fall of eval, and
+    // the forced decision replaces the fifth comparison only.
+    localparam real LATE_TRIP_NS = 12.0;
 
-    // Threshold in half counts from the connected reference capacitors
-    function automatic int threshold(input logic [5:0] p, input logic [5:0] n);
-        threshold = 16 * (int'(p[0]) - int'(n[0])) + 8 * (int'(p[1]) - int'(n[1]))
-                  +  4 * (int'(p[2]) - int'(n[2])) + 2 * (int'(p[3]) - int'(n[3]))
-                  +  2 * (int'(p[4]) - int'(n[4])) +     (int'(p[5]) - int'(n[5]));
-    endfunction
+    logic late_trip       = 1'b0;
+    logic force_last_low  = 1'b0;
+    logic trip_delayed    = 1'b0;
+    int   ref_cycle       = 0;
 
-    always @(posedge rfsh) step = 0;
+    always @(column_trip) trip_delayed <= #(LATE_TRIP_NS) column_trip;
 
-    always @(posedge cmp_clk) begin
-        logic above;
-        step++;
-        above = 2 * $countones(stored & in_c) > threshold(pos, neg);
-        if (wrong_last && step == 5)
-            above = ~above;
-        if (step >= 1 && step <= 5)
-            decision[step] = above;
-        dec <= #1 above;
-    end
-
-    always @(posedge eval)
-        if (trip_enabled)
-            trip <= #2 1'b1;
-
-    always @(negedge pre_b) trip <= 1'b0;
+    assign trip = late_trip ? trip_delayed : column_trip;
+    assign dec  = (force_last_low && ref_cycle == 9) ? 1'b0 : column_dec;
 
     // ------------------------------------------------------------------------
     // Reference sequence
     // ------------------------------------------------------------------------
 
-    int          ref_cycle = 0;
-    int          starts    = 0;
-    logic [15:0] ref_word  = 16'h0000;
+    logic [15:0] ref_word = 16'h0000;
+    logic [5:1]  decision = 5'b00000;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -93,12 +90,22 @@ module sar_tb;
             if (start) begin
                 ref_cycle <= 1;
                 ref_word  <= in_word;
-                starts++;
+                decision  <= 5'bxxxxx;
+                operations++;
             end
         end else begin
+            if (ref_cycle >= 5)
+                decision[ref_cycle - 4] <= dec;
             ref_cycle <= (ref_cycle == 9) ? 0 : ref_cycle + 1;
         end
     end
+
+    // Non-restoring search, clamped at zero
+    function automatic logic [4:0] code_of(input logic [5:1] d);
+        int sum;
+        sum = 8 * d[1] + 4 * d[2] + 2 * d[3] + 2 * d[4] + d[5];
+        return (sum == 0) ? 5'd0 : 5'(sum - 1);
+    endfunction
 
     function automatic logic [11:0] expected_caps(input int cycle);
         logic [5:0] p, n;
@@ -148,17 +155,20 @@ module sar_tb;
     end
 
     // ------------------------------------------------------------------------
-    // Wordline and unknown-output monitor
+    // Write port monitor
     // ------------------------------------------------------------------------
 
     wire  [15:0] wordline = wsel_c & {16{wen_c}};
     logic [15:0] wordline_before = 16'h0000;
     logic        wdata_before    = 1'b0;
+    logic [15:0] written         = 16'h0000;
     logic [15:0] rows_opened     = 16'h0000;
     int          opens           = 0;
 
     wire  [58:0] all_outputs = {code, done, err, busy, pre_b, rfsh, eval, samp, pos, neg,
                                 cmp_clk, wen_c, wsel_c, wdata_c, in_c};
+    localparam logic [58:0] RESET_OUTPUTS = {5'd0, 3'b000, 4'b0001, 12'd0, 2'b00, 16'd0,
+                                             1'b0, 16'd0};
 
     always @(wordline)
         if ($countones(wordline) > 1)
@@ -168,10 +178,8 @@ module sar_tb;
     // edge sees every settled state.
     always @(clk) begin
         #0.1;
-        if ($isunknown(all_outputs)) begin
-            unknown_samples++;
+        if ($isunknown(all_outputs))
             fail($sformatf("unknown output: %b", all_outputs));
-        end
 
         if (clk && wen_c)
             fail("wen_c high in the high half of the clock");
@@ -182,7 +190,7 @@ module sar_tb;
 
         for (int i = 0; i < 16; i++) begin
             if (wordline_before[i] && !wordline[i])
-                stored[i] = wdata_before;
+                written[i] = wdata_before;
             if (wordline[i] && !wordline_before[i]) begin
                 opens++;
                 rows_opened[i] = 1'b1;
@@ -197,11 +205,11 @@ module sar_tb;
     // Stimulus tasks
     // ------------------------------------------------------------------------
 
-    function automatic logic [15:0] ones(input int n);
-        return (n >= 16) ? 16'hffff : 16'((32'd1 << n) - 1);
-    endfunction
+    logic [15:0] template  = 16'h0000;
+    logic [16:0] counts_converted = 17'd0;
 
-    task automatic write_rows(input logic [15:0] pattern, input bit descending);
+    // wen stays high over all sixteen rows
+    task automatic write_template(input logic [15:0] pattern, input bit descending);
         int opens_at_start;
         opens_at_start = opens;
         rows_opened    = 16'h0000;
@@ -219,11 +227,12 @@ module sar_tb;
         wdata = 1'b0;
         repeat (2) @(posedge clk);
         #2;
+        template = pattern;
         if (opens - opens_at_start != 16 || rows_opened != 16'hffff)
             fail($sformatf("%0d wordline openings over rows %b, expected 16", opens - opens_at_start,
                            rows_opened));
-        if (stored !== pattern)
-            fail($sformatf("template %h after writing %h", stored, pattern));
+        if (written !== pattern)
+            fail($sformatf("wordlines wrote %h for template %h", written, pattern));
     endtask
 
     // Called 2 ns after a rising edge while idle. Returns 2 ns after the edge
@@ -241,69 +250,139 @@ module sar_tb;
         @(posedge clk) #2;
         if (done !== 1'b1 || busy !== 1'b0)
             fail($sformatf("done=%b busy=%b after the last step", done, busy));
+        if (code !== code_of(decision))
+            fail($sformatf("code %0d from decisions %b", code, decision));
         result     = code;
         error_flag = err;
+    endtask
+
+    task automatic expect_count(input logic [15:0] word, input int count);
+        logic [4:0] result;
+        logic       error_flag;
+        run_op(word, result, error_flag);
+        if (result !== 5'(count) || error_flag !== 1'b0)
+            fail($sformatf("template %h word %h: code %0d err %b, expected %0d", template, word,
+                           result, error_flag, count));
+        else
+            counts_converted[count] = 1'b1;
+    endtask
+
+    // One-hot words through the compute path
+    task automatic read_back();
+        for (int row = 0; row < 16; row++)
+            expect_count(16'h0001 << row, int'(template[row]));
+    endtask
+
+    // Matched rows are spread over the column, and every stored zero sees a one
+    function automatic logic [15:0] word_for(input logic [15:0] pattern, input int count);
+        logic [15:0] word;
+        int          picked;
+        word   = ~pattern;
+        picked = 0;
+        for (int i = 0; i < 16; i++) begin
+            int row;
+            row = (7 * i + 3) % 16;
+            if (pattern[row] && picked < count) begin
+                word[row] = 1'b1;
+                picked++;
+            end
+        end
+        return word;
+    endfunction
+
+    task automatic every_count();
+        for (int n = 0; n <= $countones(template); n++)
+            expect_count(word_for(template, n), n);
     endtask
 
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
-    logic [4:0] result;
-    logic       error_flag;
-    int         count_misses = 0;
+    logic [4:0]  result;
+    logic        error_flag;
+    logic [15:0] templates [3]      = '{16'hffff, 16'ha5c3, 16'h0001};
+    int          intrude_cycles [3] = '{1, 5, 9};
 
     initial begin
+        // Reset
         #0.5 rst_n = 1'b0;
         #0.5;
-        if ($isunknown(all_outputs))
-            fail($sformatf("unknown output in reset: %b", all_outputs));
-        if (all_outputs !== {5'd0, 3'b000, 4'b0001, 12'd0, 2'b00, 16'd0, 1'b0, 16'd0})
+        if (all_outputs !== RESET_OUTPUTS)
             fail($sformatf("outputs in reset: %b", all_outputs));
         #11 rst_n = 1'b1;
         @(posedge clk) #2;
 
-        // All-ones template, then every count
-        write_rows(16'hffff, 1'b0);
-        for (int n = 0; n <= 16; n++) begin
-            run_op(ones(n), result, error_flag);
-            if (result !== 5'(n) || error_flag !== 1'b0) begin
-                count_misses++;
-                fail($sformatf("count %0d gave code %0d err %b", n, result, error_flag));
-            end
-        end
+        // Alternating data, both row orders
+        write_template(16'h5555, 1'b0);
+        read_back();
+        write_template(16'haaaa, 1'b1);
+        read_back();
 
-        // Forced wrong last decision at zero
-        wrong_last = 1'b1;
+        // Templates and every count they allow
+        for (int t = 0; t < 3; t++) begin
+            write_template(templates[t], t % 2);
+            read_back();
+            every_count();
+        end
+        if (counts_converted !== 17'h1ffff)
+            fail($sformatf("counts converted %b, expected all of 0 to 16", counts_converted));
+
+        // Clamp at zero with a low fifth decision
+        force_last_low = 1'b1;
         run_op(16'h0000, result, error_flag);
-        wrong_last = 1'b0;
-        if (decision[5] !== 1'b0)
-            fail("last decision was not forced low");
+        force_last_low = 1'b0;
+        if (decision !== 5'b00000)
+            fail($sformatf("decisions %b at count 0 with the last forced low", decision));
         if (result !== 5'd0)
             fail($sformatf("clamp: code %0d at count 0 with the last decision low", result));
 
-        // No pulse end
-        trip_enabled = 1'b0;
-        run_op(ones(5), result, error_flag);
-        trip_enabled = 1'b1;
+        // Late trip
+        late_trip = 1'b1;
+        run_op(word_for(template, 1), result, error_flag);
+        late_trip = 1'b0;
         if (error_flag !== 1'b1)
-            fail("err stayed low without trip");
-        if (result !== 5'd5)
-            fail($sformatf("code %0d at count 5 without trip", result));
-        run_op(ones(5), result, error_flag);
-        if (error_flag !== 1'b0)
-            fail("err not cleared by the next operation");
+            fail("err stayed low with a late trip");
+        repeat (2) @(posedge clk);
+        #2;
+        expect_count(word_for(template, 1), 1);
+
+        // Start pulses while running, with another word
+        write_template(16'hffff, 1'b0);
+        for (int i = 0; i < 3; i++) begin
+            start   = 1'b1;
+            in_word = 16'h00ff;
+            @(posedge clk) #2;
+            start   = 1'b0;
+            in_word = 16'h0000;
+            repeat (intrude_cycles[i] - 1) @(posedge clk);
+            #2;
+            start   = 1'b1;
+            in_word = 16'h0f0f;
+            @(posedge clk) #2;
+            start   = 1'b0;
+            in_word = 16'h0000;
+            repeat (9 - intrude_cycles[i]) @(posedge clk);
+            #2;
+            if (done !== 1'b1 || busy !== 1'b0 || code !== 5'd8)
+                fail($sformatf("start in cycle %0d: done=%b busy=%b code=%0d, expected 8",
+                               intrude_cycles[i], done, busy, code));
+            repeat (3) @(posedge clk);
+            #2;
+            if (busy !== 1'b0 || done !== 1'b1)
+                fail($sformatf("start in cycle %0d began another operation", intrude_cycles[i]));
+        end
 
         // Back to back, start held high
         start   = 1'b1;
-        in_word = ones(3);
+        in_word = word_for(template, 3);
         for (int i = 0; i < 3; i++) begin
             @(posedge clk) #2;
             if (busy !== 1'b1)
                 fail("back-to-back start not taken");
             if (done !== 1'b0)
                 fail("done not cleared by the start");
-            in_word = ones(6 + 3 * i);
+            in_word = word_for(template, 6 + 3 * i);
             if (i == 2)
                 start = 1'b0;
             repeat (9) @(posedge clk);
@@ -313,34 +392,25 @@ module sar_tb;
         end
         @(posedge clk) #2;
 
-        // Held wen over alternating data, both row orders
-        write_rows(16'h5555, 1'b0);
-        run_op(16'hffff, result, error_flag);
-        if (result !== 5'd8)
-            fail($sformatf("code %0d on template 5555", result));
-        write_rows(16'h5555 ^ 16'hffff, 1'b1);
-        run_op(16'h00ff, result, error_flag);
-        if (result !== 5'd4)
-            fail($sformatf("code %0d on template aaaa, word 00ff", result));
-
         // Write with start on the same edge, then held through the operation
         begin
-            int opens_at_start;
-            logic [15:0] template;
+            int          opens_at_start;
+            logic [15:0] kept;
             opens_at_start = opens;
-            template       = stored;
+            kept           = template;
             wen   = 1'b1;
             wsel  = 16'h0008;
-            wdata = ~stored[3];
+            wdata = 1'b0;
             run_op(16'hffff, result, error_flag);
             wen   = 1'b0;
             wsel  = 16'h0000;
             repeat (2) @(posedge clk);
             #2;
-            if (opens != opens_at_start || stored !== template)
+            if (opens != opens_at_start)
                 fail("write taken while starting or busy");
-            if (result !== 5'd8)
-                fail($sformatf("code %0d after dropped write", result));
+            if (result !== 5'd16)
+                fail($sformatf("code %0d after a dropped write", result));
+            expect_count(16'h0008, 1);
         end
 
         // Reset in the middle of an operation
@@ -351,32 +421,25 @@ module sar_tb;
         repeat (5) @(posedge clk);
         #3 rst_n = 1'b0;
         #0.1;
-        if (all_outputs !== {5'd0, 3'b000, 4'b0001, 12'd0, 2'b00, 16'd0, 1'b0, 16'd0})
+        if (all_outputs !== RESET_OUTPUTS)
             fail($sformatf("outputs after reset in step 2: %b", all_outputs));
-        @(posedge clk) #7 rst_n = 1'b1;
+        @(posedge clk) #0.1;
+        if (all_outputs !== RESET_OUTPUTS)
+            fail($sformatf("outputs at a clock edge in reset: %b", all_outputs));
+        #6.9 rst_n = 1'b1;
         @(posedge clk) #2;
-        run_op(16'h0f0f, result, error_flag);
-        if (result !== 5'd4 || error_flag !== 1'b0)
-            fail($sformatf("code %0d err %b after reset", result, error_flag));
+        expect_count(16'h0f0f, 8);
 
         repeat (2) @(posedge clk);
-        $display("operations = %0d", starts);
-        $display("count_misses = %0d", count_misses);
-        $display("unknown_samples = %0d", unknown_samples);
+        $display("operations = %0d", operations);
         $display("failures = %0d", failures);
-        if (failures == 0)
-            $display("PASS sar_tb: counts 0 to 16, clamp, err, back to back, writes, reset");
-        else
-            $display("FAIL sar_tb: %0d failures", failures);
         $finish;
     end
 
     // Simulated-time limit, about three times the sequence
     initial begin
-        #10000;
-        fail("sequence did not finish");
-        $display("FAIL sar_tb: %0d failures", failures);
-        $finish;
+        #60000;
+        $fatal(1, "sequence did not finish, failures so far %0d", failures);
     end
 
 endmodule
