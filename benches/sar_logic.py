@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 LOGIC = ["rtl/fencol_sar.sv"]
-COLUMN = ["tests/cases/fencol_column_standin.sv"]
-PLUSARGS = []
+COLUMN = ["model/fencol_column.sv"]
+PLUSARGS = ["+fencol_params=$ROOT/tests/cases/model_params_tt.txt"]
 
 # top, file, figure
 BENCHES = [

@@ -27,7 +27,7 @@ module fencol_sar_tb;
     wire         wdata_c;
     wire  [15:0] in_c;
     wire         dec, trip;
-    wire         column_dec, column_trip;
+    wire         column_dec;
 
     fencol_sar dut (.*);
 
@@ -44,7 +44,7 @@ module fencol_sar_tb;
         .wdata_c (wdata_c),
         .in_c    (in_c),
         .dec     (column_dec),
-        .trip    (column_trip)
+        .trip    (trip)
     );
 
     always #5 clk = ~clk;
@@ -58,22 +58,13 @@ module fencol_sar_tb;
     endtask
 
     // ------------------------------------------------------------------------
-    // Overrides between column and logic
+    // Forced decision
     // ------------------------------------------------------------------------
 
-    // The late trip is the column's own trip moved past the fall of eval, and
-    // the forced decision replaces the fifth comparison only.
-    localparam real LATE_TRIP_NS = 12.0;
+    logic force_last_low = 1'b0;
+    int   ref_cycle      = 0;
 
-    logic late_trip       = 1'b0;
-    logic force_last_low  = 1'b0;
-    logic trip_delayed    = 1'b0;
-    int   ref_cycle       = 0;
-
-    always @(column_trip) trip_delayed <= #(LATE_TRIP_NS) column_trip;
-
-    assign trip = late_trip ? trip_delayed : column_trip;
-    assign dec  = (force_last_low && ref_cycle == 9) ? 1'b0 : column_dec;
+    assign dec = (force_last_low && ref_cycle == 9) ? 1'b0 : column_dec;
 
     // ------------------------------------------------------------------------
     // Reference sequence
@@ -299,6 +290,10 @@ module fencol_sar_tb;
     // Sequence
     // ------------------------------------------------------------------------
 
+    // The column's pulse time in seconds is moved past the fall of eval, so
+    // eval ends the pulse and the timing bitline never trips.
+    localparam real LATE_PULSE_TIME = 15.0e-9;
+
     logic [4:0]  result;
     logic        error_flag;
     logic [15:0] templates [3]      = '{16'hffff, 16'ha5c3, 16'h0001};
@@ -338,11 +333,17 @@ module fencol_sar_tb;
             fail($sformatf("clamp: code %0d at count 0 with the last decision low", result));
 
         // Late trip
-        late_trip = 1'b1;
-        run_op(word_for(template, 1), result, error_flag);
-        late_trip = 1'b0;
-        if (error_flag !== 1'b1)
-            fail("err stayed low with a late trip");
+        begin
+            real pulse_time;
+            pulse_time        = column.pulse_time;
+            column.pulse_time = LATE_PULSE_TIME;
+            run_op(word_for(template, 1), result, error_flag);
+            column.pulse_time = pulse_time;
+            if (error_flag !== 1'b1)
+                fail("err stayed low with a late trip");
+            if (result !== 5'd1)
+                fail($sformatf("code %0d at count 1 with a late trip", result));
+        end
         repeat (2) @(posedge clk);
         #2;
         expect_count(word_for(template, 1), 1);

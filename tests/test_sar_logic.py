@@ -131,3 +131,9 @@ def test_time_out_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sar_logic, "HANG_SECONDS", 1e-3)
     with pytest.raises(sar_logic.BenchError, match="timed out"):
         sar_logic.run_all(ROOT, tmp_path)
+
+
+def test_missing_parameter_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sar_logic, "PLUSARGS", ["+fencol_params=$ROOT/tests/cases/none.txt"])
+    with pytest.raises(sar_logic.BenchError, match="exited with"):
+        sar_logic.run_all(ROOT, tmp_path)

@@ -20,7 +20,8 @@ module fencol_column (
     output logic        trip
 );
 
-    logic [15:0] stored = 16'h0000;
+    logic [15:0] stored     = 16'h0000;
+    real         pulse_time = 2.0e-9;
 
     initial begin
         dec  = 1'b0;
@@ -53,7 +54,13 @@ module fencol_column (
                   +  2 * (int'(p[4]) - int'(n[4])) +     (int'(p[5]) - int'(n[5]));
     endfunction
 
-    always @(posedge eval) trip <= #2 1'b1;
+    // Eval falling first ends the pulse, and trip stays low
+    always @(posedge eval) begin
+        #(pulse_time * 1.0e9);
+        if (eval)
+            trip = 1'b1;
+    end
+
     always @(negedge pre_b) trip <= 1'b0;
 
     always @(posedge cmp_clk)
