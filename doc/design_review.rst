@@ -87,7 +87,8 @@ as built and the run that exercises it.
      - N = 0 with five low decisions gives -1, shown as 31.
      - moderate
      - The logic clamps the code at 0.
-     - ``tests/test_sar_rtl.py`` forces a wrong last decision at N = 0;
+     - ``sar_logic`` (``tb/fencol_sar_tb.sv``) forces a wrong last decision
+       at N = 0, and the planted fault ``sar_clamp_dropped`` must fail it;
        ``column`` converts 0.
    * - R8
      - Comparator polarity not pinned, so N = 16 walks down.
@@ -113,7 +114,7 @@ as built and the run that exercises it.
      - moderate
      - No redundancy is claimed there; steps 4 and 5 get a full half cycle
        of settling.
-     - ``column`` and ``tests/test_sar_rtl.py``.
+     - ``column`` and ``sar_logic``.
    * - R12
      - The read stack leaves saturation with both gates at VDD.
      - moderate
@@ -152,7 +153,7 @@ The second review read the plan and found two cases. Both held for the plan.
        select are held half a cycle past its close.
      - ``column`` loads the template 5555 with WEN held high for 16 cycles
        (alternating data) and reads every row back (row ``readback``);
-       ``tests/test_sar_rtl.py`` checks that one wordline is open at a time
+       ``sar_logic`` checks that one wordline is open at a time
        and that WDATA_C never moves while one is open.
    * - C2
      - No configuration checks DRC and LVS of the drawn array, so an array
@@ -184,7 +185,7 @@ Its findings and their closure are listed below.
        1 ns after the edge would write no row at all.
      - moderate
      - WSEL_W and WDATA_W copy WSEL_Q and WDATA_Q and are reset.
-     - ``tests/test_sar_rtl.py``; ``column`` readback.
+     - ``sar_logic``; ``column`` readback.
    * - N2
      - WEN_C, WSEL_C and WDATA_C move on the same falling edge, so the next
        row opens on the old data for about 0.1 ns.
@@ -232,7 +233,7 @@ Its findings and their closure are listed below.
      - START and WEN on the same idle edge is undefined.
      - minor
      - START wins and the write is dropped.
-     - ``tests/test_sar_rtl.py``.
+     - ``sar_logic``.
    * - N10
      - The logic's own energy (about 77 flops) is left out of the energy row.
      - minor

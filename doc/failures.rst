@@ -403,3 +403,23 @@ corners, with the last decision at count 16 0.49 count (tt) and 0.33 count
 current from the supply during the pulse, which raised the stored-zero
 operation at tt from 9.03 to 9.26 pJ.
 
+
+19. Step droop of -5.9% at the ff, 1.98 V, 85 C, high-RC crossing
+=================================================================
+
+``bitline_step`` at the crossing ff, 1.98 V, 85 C with high resistance and
+capacitance (``tools/crossings.toml``) gave a one-row step of 34.6 mV from
+VDD - 0.55 V against 32.7 mV from VDD, a droop of -5.9%, where the five
+corners of the specification gave 1.3 to 2.4%. Probes in a scratch copy of
+the bench showed that the timing bitline crossed VDD/2 at the same time after
+EVAL in both evaluations, but the read pulse of the second evaluation ended
+86 ps later, 1.739 against 1.653 ns. The trip inverter, the trip latch and the
+pulse driver each switched a few tens of ps later in the second evaluation.
+The cause is the transient's time step, not the circuit. With a 10 ps or
+5 ps largest step both pulses were 1.723 ns long and the droop was 1.46% and
+1.45%. At the default the step grew to 0.2 ns on the slow fall of the timing
+bitline and the trip chain was timed to that grid. ``bitline_step`` now runs
+with ``reltol=1e-4``, which gave 1.55% at that crossing and 1.54% at ff_hot
+(1.53% with the 5 ps step) at a tenth of the 5 ps run's time. The column's
+conversion is not moved by such an error, because one pulse drives the array
+and the replica alike.
