@@ -150,8 +150,24 @@ module fencol_sar (
             samp_late <= samp_early;
     end
 
-    assign samp    = samp_early | samp_late;
-    assign cmp_clk = cmp_enable & ~clk;
+    assign samp = samp_early | samp_late;
+
+    // ------------------------------------------------------------------------
+    // Gated clocks
+    // ------------------------------------------------------------------------
+
+    // Both gated clocks run in the low phase of clk, so the gates take the
+    // inverted clock.
+    logic clk_n;
+
+    assign clk_n = ~clk;
+
+    fencol_clock_gate comparator_gate (
+        .clk     (clk_n),
+        .enable  (cmp_enable),
+        .reset_n (rst_n),
+        .gated   (cmp_clk)
+    );
 
     // ------------------------------------------------------------------------
     // Write port
@@ -192,8 +208,57 @@ module fencol_sar (
         end
     end
 
-    assign wen_c   = wen_q & ~clk;
+    fencol_clock_gate write_gate (
+        .clk     (clk_n),
+        .enable  (wen_q),
+        .reset_n (rst_n),
+        .gated   (wen_c)
+    );
+
     assign wsel_c  = wsel_q & wsel_w;
     assign wdata_c = wdata_w;
+
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+
+// The enable latch is open while clk is low, and gated follows clk while the
+// latched enable is high. The latch has no reset and is unknown until clk
+// first goes low, so reset_n holds gated low. The AND is a strong cell
+// because it drives the port into the core.
+
+module fencol_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    input  logic reset_n,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    logic ungated;
+
+    sky130_fd_sc_hd__dlclkp_1 latch_gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (ungated)
+    );
+
+    sky130_fd_sc_hd__and2_4 reset_gate (
+        .A (ungated),
+        .B (reset_n),
+        .X (gated)
+    );
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk)
+            enable_latched <= enable;
+
+    assign gated = clk & enable_latched & reset_n;
+`endif
 
 endmodule
