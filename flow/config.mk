@@ -21,6 +21,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The flow would take the SDC's period of 10.0 for picoseconds.
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # ----------------------------------------------------------------------------
@@ -34,13 +35,11 @@ export PLACE_DENSITY = 0.55
 # ----------------------------------------------------------------------------
 # Clock tree
 # ----------------------------------------------------------------------------
-# The tree builder takes the reset gate ahead of the clock gates for a macro
-# and delays it with buffers to meet the registers' latency, which made
-# cmp_clk 3 ns late at the slow corner. The clock gates drive only ports, so
-# no delay buffers are inserted.
+# Left to itself the tree builder takes clkbuf_16 at every level, which is
+# far more drive and clock power than 79 sinks need.
 
-export CTS_ARGS    = -sink_clustering_enable -repair_clock_nets \
-                     -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 
 # ----------------------------------------------------------------------------
 # Port buffers

@@ -8,9 +8,7 @@ source /opt/signoff/sdc.tcl
 # Clock
 # ----------------------------------------------------------------------------
 
-set period 10.0
-
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period 10.0 [get_ports clk]
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
@@ -40,14 +38,14 @@ set_load 0.010 [all_outputs]
 set outside [at_mean_arrival clk]
 set strobe  [list -clock clk -reference_pin [get_ports cmp_clk]]
 
-set_input_delay  {*}$outside             -min 0.1 $neighbour_inputs
-set_input_delay  {*}$outside             -max 2.0 $neighbour_inputs
-set_input_delay  {*}$strobe              -min 0.3 $comparator
-set_input_delay  {*}$strobe              -max 2.5 $comparator
-set_input_delay  {*}$outside             -min 0.1 $pulse_end
-set_input_delay  {*}$outside             -max 6.0 $pulse_end
-set_output_delay {*}$outside             -min 0.0 $data_outputs
-set_output_delay {*}$outside             -max 2.0 $data_outputs
+set_input_delay  {*}$outside -min 0.1 $neighbour_inputs
+set_input_delay  {*}$outside -max 2.0 $neighbour_inputs
+set_input_delay  {*}$strobe  -min 0.3 $comparator
+set_input_delay  {*}$strobe  -max 2.5 $comparator
+set_input_delay  {*}$outside -min 0.1 $pulse_end
+set_input_delay  {*}$outside -max 6.0 $pulse_end
+set_output_delay {*}$outside -min 0.0 $data_outputs
+set_output_delay {*}$outside -max 2.0 $data_outputs
 
 # cmp_clk and wen_c are the clock-gate outputs that strobe the comparator and
 # open the write wordline. The gates' own checks time their enables, so the

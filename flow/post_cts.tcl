@@ -20,7 +20,7 @@ foreach gate {comparator_gate.latch_gate write_gate.latch_gate} {
             set inverter [$pin getInst]
         }
     }
-    if {$inverter eq "" || [[$inverter getMaster] getName] ni {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_1}} {
+    if {$inverter eq "" || ![regexp {__(clk)?inv_\d+$} [[$inverter getMaster] getName]]} {
         error "no inverter drives the clock pin of $gate"
     }
     set input [$inverter findITerm A]
