@@ -83,6 +83,16 @@ estimates: setup rtl gds
 	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance share_switch --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
+# SAR logic flow
+# ---------------------------------------------------------------------------
+# Leaves the flow's results and reports under build/flow/.
+
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
+# ---------------------------------------------------------------------------
 # Generated files
 # ---------------------------------------------------------------------------
 
