@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 8
 CROSSINGS := ss_cold_nominal_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 
-.PHONY: all column test pytest signoff setup rtl gds png netlists tables bench column-mismatch crossings estimates clean
+.PHONY: all column test pytest signoff setup rtl gds png plots netlists tables bench column-mismatch crossings estimates clean
 
 all: column
 
@@ -105,6 +105,10 @@ tables: setup
 
 png: gds
 	klayout -zz -r doc/render_array.py -rd gds=build/gds/fencol_array.gds -rd png=doc/fencol_array.png
+
+# Draws the datasheet's plots from the run folders that make test leaves.
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/fencol doc
 
 clean:
 	rm -rf build
