@@ -36,10 +36,15 @@ export PLACE_DENSITY = 0.55
 # Clock tree
 # ----------------------------------------------------------------------------
 # Left to itself the tree builder takes clkbuf_16 at every level, which is
-# far more drive and clock power than 79 sinks need.
+# far more drive and clock power than the 17 sinks on clk need. It would also
+# build a tree of at least three buffers under every register clock gate, and
+# a second tree on clk to balance the gates' delay. Each gate drives its 5 to
+# 18 registers directly instead, and timing repair fixes the hold paths that
+# the gate delay opens.
 
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-                  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                  -clk_nets clk \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}
 
 # ----------------------------------------------------------------------------
 # Port buffers

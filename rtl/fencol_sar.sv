@@ -47,92 +47,178 @@ module fencol_sar (
     logic       cmp_enable;
     logic       samp_early;
     logic       samp_late;
-    logic [4:0] decision_sum;
+    logic       load_word;
+    logic       status_clk;
 
-    // Decisions d1..d4 are the polarities already held in pos[4:1]
-    assign decision_sum = {pos[1], 3'b000} + {2'b00, pos[2], 2'b00}
-                        + {3'b000, pos[3], 1'b0} + {3'b000, pos[4], 1'b0}
-                        + {4'b0000, dec};
+    assign load_word = start & (cycle == IDLE);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle      <= IDLE;
-            busy       <= 1'b0;
-            done       <= 1'b0;
-            err        <= 1'b0;
-            code       <= 5'd0;
-            in_c       <= 16'h0000;
-            pre_b      <= 1'b0;
-            rfsh       <= 1'b0;
-            eval       <= 1'b0;
-            samp_early <= 1'b1;
-            pos        <= 6'b000000;
-            neg        <= 6'b000000;
             cmp_enable <= 1'b0;
         end else begin
             case (cycle)
-                IDLE: begin
-                    if (start) begin
+                IDLE:
+                    if (start)
                         cycle <= REFRESH;
-                        busy  <= 1'b1;
-                        done  <= 1'b0;
-                        err   <= 1'b0;
-                        in_c  <= in_word;
-                        rfsh  <= 1'b1;
-                    end
-                end
 
-                REFRESH: begin
-                    cycle <= SETTLE;
-                    rfsh  <= 1'b0;
-                end
-
-                SETTLE: begin
-                    cycle <= EVAL;
-                    pre_b <= 1'b1;
-                    eval  <= 1'b1;
-                end
-
-                EVAL: begin
-                    cycle      <= GUARD;
-                    eval       <= 1'b0;
-                    err        <= ~trip;
-                    samp_early <= 1'b0;
-                end
+                REFRESH, SETTLE, EVAL, STEP1, STEP1 + 4'd1, STEP1 + 4'd2, STEP1 + 4'd3:
+                    cycle <= cycle + 4'd1;
 
                 GUARD: begin
                     cycle      <= STEP1;
-                    pos[0]     <= 1'b1;
-                    neg[5]     <= 1'b1;
                     cmp_enable <= 1'b1;
-                end
-
-                // Steps 1 to 4 hand their decision to capacitor 1 to 4
-                STEP1, STEP1 + 4'd1, STEP1 + 4'd2, STEP1 + 4'd3: begin
-                    cycle <= cycle + 4'd1;
-                    for (int k = 1; k <= 4; k++) begin
-                        if (cycle == STEP1 + 4'(k - 1)) begin
-                            pos[k] <= dec;
-                            neg[k] <= ~dec;
-                        end
-                    end
                 end
 
                 STEP5: begin
                     cycle      <= IDLE;
-                    code       <= (decision_sum == 5'd0) ? 5'd0 : decision_sum - 5'd1;
-                    done       <= 1'b1;
-                    busy       <= 1'b0;
-                    pre_b      <= 1'b0;
-                    samp_early <= 1'b1;
-                    pos        <= 6'b000000;
-                    neg        <= 6'b000000;
                     cmp_enable <= 1'b0;
                 end
 
                 default: cycle <= IDLE;
             endcase
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Status and phase outputs
+    // ------------------------------------------------------------------------
+
+    fencol_register_gate status_gate (
+        .clk    (clk),
+        .enable (load_word | (cycle == REFRESH) | (cycle == SETTLE) | (cycle == EVAL)
+                 | (cycle == STEP5) | ~rst_n),
+        .gated  (status_clk)
+    );
+
+    // The idle branch is clocked only when start is taken
+    always_ff @(posedge status_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy       <= 1'b0;
+            done       <= 1'b0;
+            err        <= 1'b0;
+            pre_b      <= 1'b0;
+            rfsh       <= 1'b0;
+            eval       <= 1'b0;
+            samp_early <= 1'b1;
+        end else begin
+            case (cycle)
+                IDLE: begin
+                    busy <= 1'b1;
+                    done <= 1'b0;
+                    err  <= 1'b0;
+                    rfsh <= 1'b1;
+                end
+
+                REFRESH:
+                    rfsh <= 1'b0;
+
+                SETTLE: begin
+                    pre_b <= 1'b1;
+                    eval  <= 1'b1;
+                end
+
+                EVAL: begin
+                    eval       <= 1'b0;
+                    err        <= ~trip;
+                    samp_early <= 1'b0;
+                end
+
+                STEP5: begin
+                    done       <= 1'b1;
+                    busy       <= 1'b0;
+                    pre_b      <= 1'b0;
+                    samp_early <= 1'b1;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Input word
+    // ------------------------------------------------------------------------
+
+    logic word_clk;
+
+    fencol_register_gate word_gate (
+        .clk    (clk),
+        .enable (load_word | ~rst_n),
+        .gated  (word_clk)
+    );
+
+    always_ff @(posedge word_clk or negedge rst_n) begin
+        if (!rst_n)
+            in_c <= 16'h0000;
+        else
+            in_c <= in_word;
+    end
+
+    // ------------------------------------------------------------------------
+    // Decisions
+    // ------------------------------------------------------------------------
+
+    // Capacitor 0 joins at the guard edge and leaves at the end, exactly as
+    // cmp_enable does, so its polarity bits are that register. Capacitor 5
+    // is never connected with positive polarity, nor capacitor 0 with negative.
+    logic [4:1] pos_steps;
+    logic [4:1] neg_steps;
+    logic       step_clk;
+
+    assign pos = {1'b0, pos_steps, cmp_enable};
+    assign neg = {cmp_enable, neg_steps, 1'b0};
+
+    fencol_register_gate step_gate (
+        .clk    (clk),
+        .enable (cmp_enable | ~rst_n),
+        .gated  (step_clk)
+    );
+
+    // Steps 1 to 4 hand their decision to capacitor 1 to 4
+    always_ff @(posedge step_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pos_steps <= 4'b0000;
+            neg_steps <= 4'b0000;
+        end else if (cycle == STEP5) begin
+            pos_steps <= 4'b0000;
+            neg_steps <= 4'b0000;
+        end else begin
+            for (int k = 1; k <= 4; k++) begin
+                if (cycle == STEP1 + 4'(k - 1)) begin
+                    pos_steps[k] <= dec;
+                    neg_steps[k] <= ~dec;
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Code
+    // ------------------------------------------------------------------------
+
+    // The weights of d1 to d4 are even and settle a cycle before the last
+    // decision, so dec only picks between two codes computed in advance.
+    // This keeps the adder out of the comparator's half cycle.
+    logic [4:0] held_sum;
+    logic [4:0] code_low;
+    logic       code_clk;
+
+    assign held_sum = {1'b0, pos_steps[1], pos_steps[2], 2'b00}
+                    + {3'b000, pos_steps[3], 1'b0} + {3'b000, pos_steps[4], 1'b0};
+    assign code_low = (held_sum == 5'd0) ? 5'd0 : held_sum - 5'd1;
+
+    fencol_register_gate code_gate (
+        .clk    (clk),
+        .enable ((cycle == STEP5) | ~rst_n),
+        .gated  (code_clk)
+    );
+
+    always_ff @(posedge code_clk or negedge rst_n) begin
+        if (!rst_n)
+            code <= 5'd0;
+        else
+            code <= dec ? held_sum : code_low;
     end
 
     // ------------------------------------------------------------------------
@@ -156,7 +242,7 @@ module fencol_sar (
     // Gated clocks
     // ------------------------------------------------------------------------
 
-    // Both gated clocks run in the low phase of clk, so the gates take the
+    // cmp_clk and wen_c run in the low phase of clk, so their gates take the
     // inverted clock.
     logic clk_n;
 
@@ -174,15 +260,22 @@ module fencol_sar (
     // ------------------------------------------------------------------------
 
     logic        write_accept;
+    logic        write_clk;
     logic        wen_q;
     logic [15:0] wsel_q;
     logic        wdata_q;
-    logic [15:0] wsel_w;
-    logic        wdata_w;
 
     assign write_accept = wen & ~start & (cycle == IDLE);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The registers are clocked while a write is taken and once more to
+    // clear it. Outside those edges wsel_q and wdata_q are zero already.
+    fencol_register_gate accept_gate (
+        .clk    (clk),
+        .enable (write_accept | wen_q | ~rst_n),
+        .gated  (write_clk)
+    );
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             wen_q   <= 1'b0;
             wsel_q  <= 16'h0000;
@@ -197,12 +290,29 @@ module fencol_sar (
     // Select and data move on the falling edge, so the wordline that closes
     // on the next rising edge still sees the row and data it was opened with
     // for half a cycle. This keeps a held wen from writing the next row's
-    // data into the current row.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // data into the current row. wen_w follows wen_q, so the falling edges
+    // run while either is high, which covers the edge that copies the clear.
+    logic        hold_clk;
+    logic        wen_w;
+    logic [15:0] wsel_w;
+    logic        wdata_w;
+
+    // rst_n is left out of this enable because it would have only half a
+    // cycle to reach the gate. wen_w is unknown until reset, so in simulation
+    // the gate passes an unknown edge, which resets these registers too.
+    fencol_register_gate hold_gate (
+        .clk    (clk_n),
+        .enable (wen_q | wen_w),
+        .gated  (hold_clk)
+    );
+
+    always_ff @(posedge hold_clk or negedge rst_n) begin
         if (!rst_n) begin
+            wen_w   <= 1'b0;
             wsel_w  <= 16'h0000;
             wdata_w <= 1'b0;
         end else begin
+            wen_w   <= wen_q;
             wsel_w  <= wsel_q;
             wdata_w <= wdata_q;
         end
@@ -259,6 +369,42 @@ module fencol_clock_gate (
             enable_latched <= enable;
 
     assign gated = clk & enable_latched & reset_n;
+`endif
+
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Register clock gate
+// ----------------------------------------------------------------------------
+
+// Same latch and AND as fencol_clock_gate, without the reset AND. The
+// registers behind it reset on their own, and a reset AND would give them a
+// clock edge when rst_n rises in the high phase with the enable latched.
+// Most enables are also high during reset instead, so the registers see the
+// same edges in reset as ungated ones. A reset held low from time zero is no
+// event in Icarus, and they would otherwise stay unknown until enabled.
+
+module fencol_register_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_2 latch_gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated)
+    );
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk)
+            enable_latched <= enable;
+
+    assign gated = clk & enable_latched;
 `endif
 
 endmodule
