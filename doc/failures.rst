@@ -423,3 +423,85 @@ with ``reltol=1e-4``, which gave 1.55% at that crossing and 1.54% at ff_hot
 (1.53% with the 5 ps step) at a tenth of the 5 ps run's time. The column's
 conversion is not moved by such an error, because one pulse drives the array
 and the replica alike.
+
+20. SAR logic energy seven times the analog core's
+==================================================
+
+``signoff sim signoff/fencol.toml sar_flow --corner tt`` put the routed SAR
+logic at 66.7 pJ per operation at tt (OpenSTA's power of the routed netlist
+over one operation), against 9.26 pJ for the whole analog core in ``column``.
+Flip-flops took 51.7% of it and the clock tree 40.2%. Every one of the 77
+registers was clocked in every cycle, although most of them hold their value
+for most of an operation, and the tree builder drove them through nine
+clkbuf_8 cells.
+
+Six groups of registers now take their clock from a latch-based gate
+(sky130_fd_sc_hd__dlclkp_2), enabled only in the cycles in which the group
+can change. The table below lists the groups and their enables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Registers
+     - Gate enabled by
+   * - in_c
+     - start taken in the idle cycle
+   * - busy, done, err, pre_b, rfsh, eval, samp_early
+     - start taken, and the refresh, settle, evaluation and last step cycles
+   * - pos and neg of capacitors 1 to 4
+     - cmp_enable (steps 1 to 5)
+   * - code
+     - the last step cycle
+   * - wen_q, wsel_q, wdata_q
+     - a write taken, or wen_q (the clear after it)
+   * - wen_w, wsel_w, wdata_w (falling edge)
+     - wen_q or wen_w
+
+Every enable except the last is also high while rst_n is low, and the
+registers keep their own asynchronous reset. pos[0] and neg[5] are cmp_enable
+itself. The code is chosen by dec between two values summed from d1 to d4 a
+cycle earlier, so no adder sits between dec and code. The tree builder now
+buffers clk alone with clkbuf_1 and clkbuf_2, and each gate drives its
+registers directly.
+
+The table below compares the two flow runs of ``sar_flow`` (OpenROAD flow on
+sky130hd, slack at the slow and fast Liberty corners, energy at tt from the
+routed netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Energy per operation at tt (pJ)
+     - 66.7
+     - 22.8
+   * - Worst setup slack (ns)
+     - 0.277
+     - 0.964
+   * - Worst hold slack (ns)
+     - 0.156
+     - 0.113
+   * - Route violations
+     - 0
+     - 0
+   * - Cells (67 tap cells included)
+     - 319
+     - 342
+   * - Cell area (um2)
+     - 3407
+     - 3550
+
+Most of the added area is hold buffers on paths into the gated groups, whose
+clocks arrive a gate delay after clk. Of the 22.8 pJ, flip-flops take 38.5%,
+the clock network including the gates 34.6% and other logic 26.9%.
+
+With the gated logic in d_cosim, ``pulse_trip`` and ``dac_levels`` at tt
+give the same codes and flags as before, but their analog figures move
+slightly. The swing of R goes from 512.22 to 511.69 mV, the read pulse from
+1.8876 to 1.8852 ns, and the first threshold from 7.54506 to 7.54274 counts.
+A scratch Icarus bench that ran both versions of the logic side by side on
+random stimulus, with random resets, found equal outputs at every 0.1 ns
+sample over 4654 operations and 25492 writes. The cause of the shift has not
+been found.
