@@ -503,8 +503,8 @@ slightly. The swing of R goes from 512.22 to 511.69 mV, the read pulse from
 1.8876 to 1.8852 ns, and the first threshold from 7.54506 to 7.54274 counts.
 A scratch Icarus bench that ran both versions of the logic side by side on
 random stimulus, with random resets, found equal outputs at every 0.1 ns
-sample over 4654 operations and 25492 writes. The shift is the transient's
-time step. The gated logic hands d_cosim a different set of event times,
+sample over 4654 operations and 25492 writes. The shift points to the
+transient's time step, since the gated logic hands d_cosim other event times
 and ngspice places its steps on them. With ``reltol=1e-4`` added to scratch
 copies of ``pulse_trip`` at tt, the two versions of the logic gave a swing of
 R of 512.55 and 512.43 mV, a pulse of 1.8882 and 1.8878 ns and the same
