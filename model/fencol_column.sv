@@ -31,7 +31,7 @@ module fencol_column (
     // required list must be given once; the mismatch names may be left out
     // and are then zero.
 
-    localparam int REQUIRED = 29;
+    localparam int REQUIRED = 34;
     localparam int OPTIONAL = ROWS + 2;
     localparam int NAMES    = REQUIRED + OPTIONAL;
 
@@ -45,12 +45,12 @@ module fencol_column (
     real step_droop;
     real droop_depth;
     real r_swing;
-    real vref;
     real c_a;
     real c_b;
     real capacitor[0:CAPACITORS-1];
     real plate_p  [0:CAPACITORS-1];
     real plate_m  [0:CAPACITORS-1];
+    real vref     [0:CAPACITORS-1];
     real offset;
     real pulse_time;
     real decision_time;
@@ -77,16 +77,15 @@ module fencol_column (
         // names, required first
         names[0] = "vdd";          names[1] = "step";
         names[2] = "step_droop";   names[3] = "droop_depth";
-        names[4] = "r_swing";      names[5] = "vref";
-        names[6] = "c_a";          names[7] = "c_b";
+        names[4] = "r_swing";      names[5] = "c_a";
+        names[6] = "c_b";          names[7] = "offset";
+        names[8] = "pulse_time";   names[9] = "decision_time";
         for (int k = 0; k < CAPACITORS; k++) begin
-            names[8 + k]  = $sformatf("capacitor_%0d", k);
-            names[14 + k] = $sformatf("plate_p_%0d", k);
-            names[20 + k] = $sformatf("plate_m_%0d", k);
+            names[10 + k] = $sformatf("capacitor_%0d", k);
+            names[16 + k] = $sformatf("plate_p_%0d", k);
+            names[22 + k] = $sformatf("plate_m_%0d", k);
+            names[28 + k] = $sformatf("vref_%0d", k);
         end
-        names[26] = "offset";
-        names[27] = "pulse_time";
-        names[28] = "decision_time";
         for (int i = 0; i < ROWS; i++)
             names[REQUIRED + i] = $sformatf("row_deviation_%0d", i);
         names[REQUIRED + ROWS]     = "replica_deviation";
@@ -133,13 +132,13 @@ module fencol_column (
         step_droop    = value_of("step_droop");
         droop_depth   = value_of("droop_depth");
         r_swing       = value_of("r_swing");
-        vref          = value_of("vref");
         c_a           = value_of("c_a");
         c_b           = value_of("c_b");
         for (int k = 0; k < CAPACITORS; k++) begin
-            capacitor[k] = values[8 + k];
-            plate_p[k]   = values[14 + k];
-            plate_m[k]   = values[20 + k];
+            capacitor[k] = values[10 + k];
+            plate_p[k]   = values[16 + k];
+            plate_m[k]   = values[22 + k];
+            vref[k]      = values[28 + k];
         end
         offset        = value_of("offset");
         pulse_time    = value_of("pulse_time");
@@ -149,7 +148,7 @@ module fencol_column (
         replica_deviation = value_of("replica_deviation");
         offset_mismatch   = value_of("offset_mismatch");
 
-        if (vdd <= 0.0 || step <= 0.0 || droop_depth <= 0.0 || r_swing <= 0.0 || vref <= 0.0
+        if (vdd <= 0.0 || step <= 0.0 || droop_depth <= 0.0 || r_swing <= 0.0
             || c_a <= 0.0 || c_b <= 0.0 || pulse_time <= 0.0 || decision_time < 0.0)
             $fatal(1, "fencol_column: %s holds a level, capacitance or time that is not positive", path);
         loaded = 1'b1;
@@ -203,48 +202,61 @@ module fencol_column (
                 end
         end
 
-    // Bottom-plate sampling: plate m leaves R with the measured reference
-    // across the capacitor, scaled by the replica's own swing.
+    // Bottom-plate sampling: plate m leaves R with each capacitor's own
+    // measured reference across it, scaled by the replica's swing. The
+    // capacitors differ by a few mV because their switches inject unequal
+    // charge.
     always @(negedge samp)
         if (loaded)
             for (int k = 0; k < CAPACITORS; k++) begin
                 plate_p_level[k] = vdd;
-                plate_m_level[k] = vdd - vref / r_swing * (vdd - r);
+                plate_m_level[k] = vdd - vref[k] / r_swing * (vdd - r);
             end
 
     // ------------------------------------------------------------------------
     // Read pulse
     // ------------------------------------------------------------------------
     // Every matched row draws a current that falls linearly with the bitline's
-    // drop, by step_droop at droop_depth, so n rows of one step each take A
-    // down by (1 - exp(-k n step)) / k with k = step_droop / droop_depth.
+    // drop x, by step_droop at x = droop_depth. With k = step_droop /
+    // droop_depth, rows of total strength s take A down by
+    // (1 - exp(-k s)) / k, and one row's strength gives exactly the measured
+    // step from VDD.
 
     real pulse_start;
 
-    function automatic real bitline_drop(input real steps);
-        real k;
-        k = step_droop / droop_depth;
-        if (k < 1.0e-9 && k > -1.0e-9)
-            return steps;
-        return (1.0 - $exp(-k * steps)) / k;
+    function automatic real droop_rate();
+        return step_droop / droop_depth;
     endfunction
 
-    function automatic real matched_steps(input logic [ROWS-1:0] word);
+    function automatic real bitline_drop(input real strength);
+        real k;
+        k = droop_rate();
+        if (k < 1.0e-9 && k > -1.0e-9)
+            return strength;
+        return (1.0 - $exp(-k * strength)) / k;
+    endfunction
+
+    function automatic real row_strength();
+        real k;
+        k = droop_rate();
+        if (k < 1.0e-9 && k > -1.0e-9)
+            return step;
+        return -$ln(1.0 - k * step) / k;
+    endfunction
+
+    function automatic real matched_strength(input logic [ROWS-1:0] word);
         real total;
         total = 0.0;
         for (int i = 0; i < ROWS; i++)
             if (word[i] === 1'b1 && stored[i] === 1'b1)
-                total += step * (1.0 + row_deviation[i]);
+                total += row_strength() * (1.0 + row_deviation[i]);
         return total;
     endfunction
 
     // Applies the share of the pulse that ran, from pulse_start to now.
     task automatic discharge(input real fraction);
-        real a_steps, r_steps;
-        a_steps = fraction * matched_steps(in_c);
-        r_steps = fraction * r_swing * (1.0 + replica_deviation);
-        a = vdd - bitline_drop(a_steps);
-        r = vdd - r_steps;
+        a = vdd - bitline_drop(fraction * matched_strength(in_c));
+        r = vdd - fraction * r_swing * (1.0 + replica_deviation);
         if (samp === 1'b1)
             for (int k = 0; k < CAPACITORS; k++)
                 plate_m_level[k] = r;
@@ -255,11 +267,13 @@ module fencol_column (
     always @(negedge pre_b)
         trip <= 1'b0;
 
+    // The logic releases precharge on the edge that raises eval, so pre_b is
+    // read when the pulse ends rather than as it starts.
     always @(posedge eval)
-        if (loaded && pre_b === 1'b1) begin
+        if (loaded) begin
             pulse_start = $realtime;
             #(pulse_time * 1.0e9);
-            if (eval === 1'b1) begin
+            if (eval === 1'b1 && pre_b === 1'b1) begin
                 discharge(1.0);
                 trip = 1'b1;
             end
