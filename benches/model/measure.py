@@ -1,0 +1,295 @@
+# ---------------------------------------------------------------------------
+# measure.py  -  Runs, figures and model parameters for the model benches
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+CAPACITORS = 6
+STEPS = 5
+ROWS = 16
+
+# Decision k has capacitors 0 and 5 shared, then 1 to k - 1 as well.
+SHARED = {1: (0, 5), 2: (0, 5, 1), 3: (0, 5, 1, 2), 4: (0, 5, 1, 2, 3), 5: (0, 5, 1, 2, 3, 4)}
+
+NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                         r"unable to open|undefined parameter|no such vector|"
+                         r"is not a valid .* line|too (few|many) parameters", re.I)
+FAILED_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*failed|\bmeas\w*\s+\w+\s+(\w+).*failed", re.I)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ===========================================================================
+# Runs
+# ===========================================================================
+
+def environment():
+    """The environment for ngspice. Outside signoff the start-up file of the
+    last signoff run in build/ is taken, which sets one thread."""
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        env["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "model" / "spice")
+        folder = Path(env["SPICE_USERINIT_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                           "set norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    return env
+
+
+def fill(template, header, netlist):
+    """A block deck with the run's header, netlist and project root put in."""
+    text = Path(template).read_text()
+    for key, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist),
+                       ("$ROOT", ROOT)):
+        text = text.replace(key, str(value))
+    return text
+
+
+def logic_include(folder):
+    """A copy of the d_cosim wrapper whose logic image is linked into the run
+    folder. ngspice lowers the case of a path in sim_args, so the image is
+    reached by a short relative name."""
+    image = ROOT / "build" / "rtl" / "fencol_sar.vvp"
+    if not image.is_file():
+        raise MeasureError(f"{image} is missing; run make rtl")
+    link = Path(folder) / "fencol_sar.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    text = (ROOT / "benches" / "fencol_logic.inc").read_text()
+    if "$ROOT/build/rtl/fencol_sar.vvp" not in text:
+        raise MeasureError("benches/fencol_logic.inc no longer names $ROOT/build/rtl/fencol_sar.vvp")
+    path = Path(folder) / "fencol_logic.inc"
+    path.write_text(text.replace("$ROOT/build/rtl/fencol_sar.vvp", "./fencol_sar.vvp"))
+    return path
+
+
+def spice_errors(text):
+    return [line.strip() for line in text.splitlines()
+            if SPICE_ERROR.search(line) or FAILED_MEASURE.search(line)]
+
+
+def run_spice(deck_text, folder, name):
+    """Runs one deck in batch mode in `folder` and returns its log text. An
+    exit code, an error line or a failed measure raises."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
+                              stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice ended with code {done.returncode} on {deck}")
+    errors = spice_errors(text)
+    if errors:
+        raise MeasureError(f"{log}: {errors[0]}")
+    return text
+
+
+# ===========================================================================
+# Figures
+# ===========================================================================
+
+def read_figures(text, names):
+    """{name: value} for each name, from lines 'name = number ...'. A name
+    that is missing, printed twice with different values or not a finite
+    number raises."""
+    found = {}
+    wanted = set(names)
+    for line in text.splitlines():
+        match = NUMBER.match(line)
+        if not match or match[1] not in wanted:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"unparsed value in line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"no finite value in line: {line.strip()}")
+        if match[1] in found and found[match[1]] != value:
+            raise MeasureError(f"{match[1]} is printed twice with different values")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no figure for {', '.join(missing[:4])}")
+    return found
+
+
+def logic_level(volts, vdd, what):
+    if volts > 0.8 * vdd:
+        return 1
+    if volts < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"{what} sits at {volts:.3f} V, neither 0 nor 1")
+
+
+# ===========================================================================
+# Model parameters
+# ===========================================================================
+
+STEP_FIGURES = ("step_v", "step_low_v", "droop_depth_v", "pulse_s")
+OFFSET_FIGURES = ("offset_v", "decision_time_s")
+CAPACITANCE_FIGURES = ("open_a_ff", "open_ab_ff", "open_b_ff",
+                       *(f"share{k}_{side}_ff" for k in range(CAPACITORS) for side in ("a", "ab", "b")))
+REFERENCE_COUNTS = (16, 0)
+
+
+def reference_figures(counts=REFERENCE_COUNTS):
+    return tuple(f"n{n}_{what}" for n in counts
+                 for what in ("r_iso", "a", "b", "pulse", *(f"vref{k}" for k in range(CAPACITORS))))
+
+
+def parameters(vdd, step, capacitance, offset, reference):
+    """Model parameters in SI units from the figures of the four block decks."""
+    if not step["step_v"] > 0 or not step["droop_depth_v"] > 0 or not step["pulse_s"] > 0:
+        raise MeasureError("the one-row step, its depth or its pulse is not positive")
+    counts = sorted({int(name[1:].split("_")[0]) for name in reference})
+    if not counts:
+        raise MeasureError("no reference figures")
+    mean = lambda what: sum(reference[f"n{n}_{what}"] for n in counts) / len(counts)
+    pulse = mean("pulse")
+
+    # The step deck's pulse runs about 2% longer than the core's at tt, with
+    # the same pulse generator and row drivers, so the step is scaled to the
+    # core's pulse. Both A and R then see the same pulse, as in the column.
+    femto = 1e-15
+    result = {"vdd": vdd,
+              "step": step["step_v"] * pulse / step["pulse_s"],
+              "step_droop": 1 - step["step_low_v"] / step["step_v"],
+              "droop_depth": step["droop_depth_v"],
+              "r_swing": vdd - mean("r_iso"),
+              "c_a": capacitance["open_a_ff"] * femto,
+              "c_b": capacitance["open_b_ff"] * femto,
+              "offset": offset["offset_v"],
+              "pulse_time": pulse,
+              "decision_time": offset["decision_time_s"]}
+    for k in range(CAPACITORS):
+        across = capacitance[f"share{k}_ab_ff"] - capacitance["open_ab_ff"]
+        result[f"capacitor_{k}"] = across * femto
+        result[f"plate_p_{k}"] = (capacitance[f"share{k}_a_ff"] - capacitance[f"share{k}_ab_ff"]
+                                  - capacitance["open_a_ff"]) * femto
+        result[f"plate_m_{k}"] = (capacitance[f"share{k}_b_ff"] - capacitance[f"share{k}_ab_ff"]
+                                  - capacitance["open_b_ff"]) * femto
+    for k in range(CAPACITORS):
+        result[f"vref_{k}"] = mean(f"vref{k}")
+    for name in ("step", "r_swing", "c_a", "c_b", "pulse_time",
+                 *(f"capacitor_{k}" for k in range(CAPACITORS)), *(f"vref_{k}" for k in range(CAPACITORS))):
+        if not result[name] > 0:
+            raise MeasureError(f"the model parameter {name} is not positive: {result[name]:g}")
+    return result
+
+
+def write_parameters(path, values, caption):
+    lines = ["# " + "=" * 76,
+             f"# {Path(path).name}  -  {caption}",
+             "# " + "=" * 76]
+    width = max(map(len, values))
+    lines += [f"{name:<{width}}  {value:.9g}" for name, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ===========================================================================
+# Decision scale
+# ===========================================================================
+
+def decision_scale(step, c_a, capacitors, decision):
+    """One count at the comparator before `decision` (1 to 5): the one-row
+    step attenuated by C_A / (C_A + 2 sum C_k) of the capacitors shared."""
+    if decision not in SHARED:
+        raise MeasureError(f"no decision {decision}")
+    shared = sum(capacitors[k] for k in SHARED[decision])
+    return step * c_a / (c_a + 2 * shared)
+
+
+# ===========================================================================
+# Transistor and model levels
+# ===========================================================================
+
+MODEL_DECISION = re.compile(r"^decision (\d+) (\d+) a_minus_b (\S+) dec ([01])$")
+MODEL_OPERATION = re.compile(r"^operation (\d+) code (\d+) err ([01])$")
+
+
+def transistor_figures(counts=range(ROWS + 1)):
+    names = []
+    for n in counts:
+        for k in range(1, STEPS + 1):
+            names += [f"n{n}_d{k}_a", f"n{n}_d{k}_b", f"n{n}_d{k}_dec"]
+        names += [f"n{n}_b{bit}" for bit in range(5)] + [f"n{n}_err"]
+    return names
+
+
+def read_transistor(text, vdd, counts=range(ROWS + 1)):
+    """A - B before each decision, the decisions and the code of each count
+    from the log of the transistor run."""
+    figures = read_figures(text, transistor_figures(counts))
+    levels, decisions, codes = {}, {}, {}
+    for n in counts:
+        levels[n] = {k: figures[f"n{n}_d{k}_a"] - figures[f"n{n}_d{k}_b"] for k in range(1, STEPS + 1)}
+        decisions[n] = [logic_level(figures[f"n{n}_d{k}_dec"], vdd, f"count {n} decision {k}")
+                        for k in range(1, STEPS + 1)]
+        codes[n] = sum(logic_level(figures[f"n{n}_b{bit}"], vdd, f"count {n} code bit {bit}") << bit
+                       for bit in range(5))
+    return levels, decisions, codes
+
+
+def read_model(text, counts=range(ROWS + 1)):
+    """A - B before each decision and the code of each count from the model
+    bench's output. A garbled, repeated or missing line raises."""
+    levels, codes = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("decision"):
+            match = MODEL_DECISION.match(line)
+            if not match:
+                raise MeasureError(f"garbled model line: {line}")
+            n, k = int(match[1]), int(match[2])
+            if k in levels.setdefault(n, {}):
+                raise MeasureError(f"count {n} decision {k} is printed twice")
+            levels[n][k] = float(match[3])
+        elif line.startswith("operation"):
+            match = MODEL_OPERATION.match(line)
+            if not match:
+                raise MeasureError(f"garbled model line: {line}")
+            if int(match[1]) in codes:
+                raise MeasureError(f"count {match[1]} is printed twice")
+            codes[int(match[1])] = int(match[2])
+    for n in counts:
+        if n not in codes or sorted(levels.get(n, {})) != list(range(1, STEPS + 1)):
+            raise MeasureError(f"the model printed no full record for count {n}")
+    return levels, codes
+
+
+def decisions_text(decisions):
+    """Lines 'count d1 d2 d3 d4 d5' for the model bench."""
+    return "".join(f"{n} {' '.join(map(str, bits))}\n" for n, bits in sorted(decisions.items()))
+
+
+def largest_difference(transistor, model, scales):
+    """(difference, count, decision) of the largest |model - transistor| in
+    counts of each decision's own scale."""
+    worst = None
+    for n, levels in transistor.items():
+        for k, level in levels.items():
+            difference = (model[n][k] - level) / scales[k]
+            if worst is None or abs(difference) > abs(worst[0]):
+                worst = (difference, n, k)
+    if worst is None:
+        raise MeasureError("no levels to compare")
+    return worst
+
+
+def code_error(codes):
+    """Largest |code - count| over the counts."""
+    if not codes:
+        raise MeasureError("no codes")
+    return max(abs(code - n) for n, code in codes.items())
