@@ -83,6 +83,18 @@ estimates: setup rtl gds
 	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance share_switch --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
+# Model sweep
+# ---------------------------------------------------------------------------
+# Outside CI, one corner and one simulation at a time. Leaves its table in
+# build/model_sweep/model_sweep.md and each draw's code errors beside it.
+
+.PHONY: model-sweep
+DRAWS ?= 10000
+
+model-sweep: setup rtl gds
+	$(PYTHON) tools/model_sweep.py --draws $(DRAWS)
+
+# ---------------------------------------------------------------------------
 # Generated files
 # ---------------------------------------------------------------------------
 
