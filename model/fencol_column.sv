@@ -31,7 +31,7 @@ module fencol_column (
     // required list must be given once; the mismatch names may be left out
     // and are then zero.
 
-    localparam int REQUIRED = 34;
+    localparam int REQUIRED = 41;
     localparam int OPTIONAL = ROWS + 2;
     localparam int NAMES    = REQUIRED + OPTIONAL;
 
@@ -51,6 +51,8 @@ module fencol_column (
     real plate_p  [0:CAPACITORS-1];
     real plate_m  [0:CAPACITORS-1];
     real vref     [0:CAPACITORS-1];
+    real lift     [0:CAPACITORS-1];
+    real c_ab;
     real offset;
     real pulse_time;
     real decision_time;
@@ -85,7 +87,9 @@ module fencol_column (
             names[16 + k] = $sformatf("plate_p_%0d", k);
             names[22 + k] = $sformatf("plate_m_%0d", k);
             names[28 + k] = $sformatf("vref_%0d", k);
+            names[34 + k] = $sformatf("lift_%0d", k);
         end
+        names[40] = "c_ab";
         for (int i = 0; i < ROWS; i++)
             names[REQUIRED + i] = $sformatf("row_deviation_%0d", i);
         names[REQUIRED + ROWS]     = "replica_deviation";
@@ -139,7 +143,9 @@ module fencol_column (
             plate_p[k]   = values[16 + k];
             plate_m[k]   = values[22 + k];
             vref[k]      = values[28 + k];
+            lift[k]      = values[34 + k];
         end
+        c_ab          = value_of("c_ab");
         offset        = value_of("offset");
         pulse_time    = value_of("pulse_time");
         decision_time = value_of("decision_time");
@@ -149,7 +155,7 @@ module fencol_column (
         offset_mismatch   = value_of("offset_mismatch");
 
         if (vdd <= 0.0 || step <= 0.0 || droop_depth <= 0.0 || r_swing <= 0.0
-            || c_a <= 0.0 || c_b <= 0.0 || pulse_time <= 0.0 || decision_time < 0.0)
+            || c_a <= 0.0 || c_b <= 0.0 || c_ab < 0.0 || pulse_time <= 0.0 || decision_time < 0.0)
             $fatal(1, "fencol_column: %s holds a level, capacitance or time that is not positive", path);
         loaded = 1'b1;
     end
@@ -205,12 +211,13 @@ module fencol_column (
     // Bottom-plate sampling: plate m leaves R with each capacitor's own
     // measured reference across it, scaled by the replica's swing. The
     // capacitors differ by a few mV because their switches inject unequal
-    // charge.
+    // charge, and the sampling switch's charge lifts both floating plates by
+    // lift, which matters through the plate parasitics.
     always @(negedge samp)
         if (loaded)
             for (int k = 0; k < CAPACITORS; k++) begin
-                plate_p_level[k] = vdd;
-                plate_m_level[k] = vdd - vref[k] / r_swing * (vdd - r);
+                plate_p_level[k] = vdd + lift[k];
+                plate_m_level[k] = plate_p_level[k] - vref[k] / r_swing * (vdd - r);
             end
 
     // ------------------------------------------------------------------------
@@ -256,6 +263,7 @@ module fencol_column (
     // Applies the share of the pulse that ran, from pulse_start to now.
     task automatic discharge(input real fraction);
         a = vdd - bitline_drop(fraction * matched_strength(in_c));
+        b = vdd - (vdd - a) * c_ab / (c_b + c_ab);
         r = vdd - fraction * r_swing * (1.0 + replica_deviation);
         if (samp === 1'b1)
             for (int k = 0; k < CAPACITORS; k++)
@@ -290,8 +298,8 @@ module fencol_column (
     // ------------------------------------------------------------------------
     // A and B each hold their own capacitance to ground plus the parasitics
     // of the plates joined to them. The joined capacitors sit between A and
-    // B. A new capacitor brings the charge of its two plates, and the two
-    // node equations are solved for the new levels.
+    // B beside c_ab. A new capacitor brings the charge of its two plates,
+    // and the two node equations are solved for the new levels.
 
     task automatic share(input int k, input int polarity);
         real ground_a, ground_b, across, charge_a, charge_b, determinant;
@@ -299,7 +307,7 @@ module fencol_column (
 
         ground_a = c_a;
         ground_b = c_b;
-        across   = 0.0;
+        across   = c_ab;
         for (int j = 0; j < CAPACITORS; j++)
             if (side[j] != 0) begin
                 ground_a += (side[j] > 0) ? plate_p[j] : plate_m[j];

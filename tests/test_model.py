@@ -180,6 +180,7 @@ def block_figures():
     for n, r_iso in ((16, 1.29), (0, 1.27)):
         reference |= {f"n{n}_r_iso": r_iso, f"n{n}_a": 1.3, f"n{n}_b": 1.8, f"n{n}_pulse": 1.9e-9}
         reference |= {f"n{n}_vref{k}": 0.51 + 0.001 * k for k in range(6)}
+        reference |= {f"n{n}_lift{k}": 0.04 + 0.002 * k + 0.01 * (n == 16) for k in range(6)}
     return step, capacitance, offset, reference
 
 
@@ -197,6 +198,8 @@ def test_parameters_known_answer():
     assert values["plate_m_0"] == pytest.approx(40e-15)
     assert values["plate_m_2"] == pytest.approx(10e-15)
     assert values["vref_3"] == pytest.approx(0.513)
+    assert values["lift_2"] == pytest.approx(0.049)
+    assert values["c_ab"] == pytest.approx(1e-15)
     assert values["offset"] == pytest.approx(-2.0e-4)
     assert values["pulse_time"] == pytest.approx(1.9e-9)
 

@@ -134,8 +134,10 @@ def reference_measures(starts):
             f".meas tran {label}_pulse trig v(xcore.pulse) val='vdd/2' rise=1 from={t0:g}n"
             f" targ v(xcore.pulse) val='vdd/2' fall=1 from={t0:g}n"]
         for k in range(6):
-            lines.append(f".meas tran {label}_vref{k} find par('v(xcore.xcdac.p{k})-v(xcore.xcdac.m{k})')"
-                         f" at={t0 + ISOLATED * PERIOD:g}n")
+            lines += [f".meas tran {label}_vref{k} find par('v(xcore.xcdac.p{k})-v(xcore.xcdac.m{k})')"
+                      f" at={t0 + ISOLATED * PERIOD:g}n",
+                      f".meas tran {label}_lift{k} find par('v(xcore.xcdac.p{k})-v(vdd)')"
+                      f" at={t0 + ISOLATED * PERIOD:g}n"]
     return lines
 
 

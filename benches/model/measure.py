@@ -146,7 +146,8 @@ REFERENCE_COUNTS = (16, 0)
 
 def reference_figures(counts=REFERENCE_COUNTS):
     return tuple(f"n{n}_{what}" for n in counts
-                 for what in ("r_iso", "a", "b", "pulse", *(f"vref{k}" for k in range(CAPACITORS))))
+                 for what in ("r_iso", "a", "b", "pulse", *(f"vref{k}" for k in range(CAPACITORS)),
+                              *(f"lift{k}" for k in range(CAPACITORS))))
 
 
 def parameters(vdd, step, capacitance, offset, reference):
@@ -170,6 +171,7 @@ def parameters(vdd, step, capacitance, offset, reference):
               "r_swing": vdd - mean("r_iso"),
               "c_a": capacitance["open_a_ff"] * femto,
               "c_b": capacitance["open_b_ff"] * femto,
+              "c_ab": capacitance["open_ab_ff"] * femto,
               "offset": offset["offset_v"],
               "pulse_time": pulse,
               "decision_time": offset["decision_time_s"]}
@@ -182,6 +184,7 @@ def parameters(vdd, step, capacitance, offset, reference):
                                   - capacitance["open_b_ff"]) * femto
     for k in range(CAPACITORS):
         result[f"vref_{k}"] = mean(f"vref{k}")
+        result[f"lift_{k}"] = mean(f"lift{k}")
     for name in ("step", "r_swing", "c_a", "c_b", "pulse_time",
                  *(f"capacitor_{k}" for k in range(CAPACITORS)), *(f"vref_{k}" for k in range(CAPACITORS))):
         if not result[name] > 0:
