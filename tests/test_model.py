@@ -115,6 +115,22 @@ def test_unknown_name_is_fatal(image, tmp_path):
     assert "names no parameter" in out
 
 
+def test_plate_parasitics_lift_and_coupling(image, tmp_path):
+    # Worked by hand from the two node equations with 10 fF on plate p and
+    # 40 fF on plate m of capacitor 0, both plates 50 mV high, and 1 fF from
+    # A to B: A = 1.87884 V and B = 1.70125 V after the first share at count 0.
+    text = HAND.read_text()
+    for name, value in (("plate_p_0", "10e-15"), ("plate_m_0", "40e-15"),
+                        ("lift_0", "0.05"), ("c_ab", "1e-15")):
+        text = "\n".join(f"{name} {value}" if line.split()[:1] == [name] else line
+                         for line in text.splitlines()) + "\n"
+    (tmp_path / "plates.txt").write_text(text)
+    code, out = run_model(image, f"+fencol_params={tmp_path / 'plates.txt'}")
+    assert code == 0, out
+    levels, _ = measure.read_model(out)
+    assert levels[0][1] == pytest.approx(0.177598, abs=2e-5)
+
+
 def test_forced_decisions_are_followed(image, tmp_path):
     # Count 3 is made to take the high path at the first decision, so the
     # logic shares 4u with + next and A - B before decision 2 follows it.
