@@ -184,7 +184,6 @@ def test_spice_errors_found():
 # ---------------------------------------------------------------------------
 
 def block_figures():
-    step = {"step_v": 0.035, "step_low_v": 0.0343, "droop_depth_v": 0.55, "pulse_s": 2.0e-9}
     capacitance = {"open_a_ff": 790.0, "open_ab_ff": 1.0, "open_b_ff": 788.0}
     for k, (unit, plate_p, plate_m) in enumerate([(200, 10, 40), (100, 5, 20), (50, 3, 10),
                                                   (25, 2, 5), (25, 2, 5), (12.5, 1, 3)]):
@@ -192,18 +191,35 @@ def block_figures():
         capacitance[f"share{k}_a_ff"] = 790.0 + unit + 1.0 + plate_p
         capacitance[f"share{k}_b_ff"] = 788.0 + unit + 1.0 + plate_m
     offset = {"offset_v": -2.0e-4, "decision_time_s": 1.5e-9}
+    # A at counts 0, 1 and 16 worked by hand for a 34 mV step with a droop
+    # rate of 0.05 per volt: (1 - (1 - 0.05 * 0.034) ** 16) / 0.05 = 0.53712 V
+    levels = {0: 1.802, 1: 1.768, 16: 1.802 - 0.537120}
     reference = {}
-    for n, r_iso in ((16, 1.29), (0, 1.27)):
-        reference |= {f"n{n}_r_iso": r_iso, f"n{n}_a": 1.3, f"n{n}_b": 1.8, f"n{n}_pulse": 1.9e-9}
+    for n, r_iso in ((16, 1.29), (0, 1.27), (1, 1.28)):
+        reference |= {f"n{n}_r_iso": r_iso, f"n{n}_a": levels[n], f"n{n}_b": 1.8, f"n{n}_pulse": 1.9e-9}
         reference |= {f"n{n}_vref{k}": 0.51 + 0.001 * k for k in range(6)}
-        reference |= {f"n{n}_lift{k}": 0.04 + 0.002 * k + 0.01 * (n == 16) for k in range(6)}
-    return step, capacitance, offset, reference
+        reference |= {f"n{n}_lift{k}": 0.04 + 0.002 * k + 0.015 * (n == 16) for k in range(6)}
+    return capacitance, offset, reference
+
+
+def test_droop_rate_known_answer():
+    full = (1 - (1 - 0.05 * 0.034) ** 16) / 0.05
+    assert measure.droop_rate(0.034, full) == pytest.approx(0.05, abs=1e-6)
+    rising = (1 - (1 + 0.08 * 0.034) ** 16) / -0.08
+    assert measure.droop_rate(0.034, rising) == pytest.approx(-0.08, abs=1e-6)
+    assert measure.droop_rate(0.034, 16 * 0.034) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step, full", [(0.0, 0.5), (0.034, 0.02), (0.034, 0.1), (0.034, 5.0)])
+def test_droop_rate_refuses_misfit(step, full):
+    with pytest.raises(MeasureError):
+        measure.droop_rate(step, full)
 
 
 def test_parameters_known_answer():
     values = measure.parameters(1.8, *block_figures())
-    assert values["step"] == pytest.approx(0.035 * 1.9 / 2.0)
-    assert values["step_droop"] == pytest.approx(0.02)
+    assert values["step"] == pytest.approx(0.034)
+    assert values["step_droop"] == pytest.approx(0.05 * 0.55, abs=1e-5)
     assert values["droop_depth"] == pytest.approx(0.55)
     assert values["r_swing"] == pytest.approx(1.8 - 1.28)
     assert values["c_a"] == pytest.approx(790e-15)
@@ -221,17 +237,21 @@ def test_parameters_known_answer():
 
 
 def test_parameters_refuse_missing_figure():
-    step, capacitance, offset, reference = block_figures()
+    capacitance, offset, reference = block_figures()
     del capacitance["share2_ab_ff"]
     with pytest.raises(KeyError):
-        measure.parameters(1.8, step, capacitance, offset, reference)
+        measure.parameters(1.8, capacitance, offset, reference)
+    capacitance, offset, reference = block_figures()
+    reference = {name: value for name, value in reference.items() if not name.startswith("n1_")}
+    with pytest.raises(MeasureError):
+        measure.parameters(1.8, capacitance, offset, reference)
 
 
 def test_parameters_refuse_negative_capacitor():
-    step, capacitance, offset, reference = block_figures()
+    capacitance, offset, reference = block_figures()
     capacitance["share1_ab_ff"] = 0.5
     with pytest.raises(MeasureError):
-        measure.parameters(1.8, step, capacitance, offset, reference)
+        measure.parameters(1.8, capacitance, offset, reference)
 
 
 def test_parameter_file_round_trip(tmp_path):

@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Compares the real-number model with the transistor core at one corner.
 
-The model's parameters come from the block decks (step, capacitance,
-offset, reference). The transistor core, with the SAR logic in d_cosim and
+The model's parameters come from the block decks (capacitance, offset and
+reference). The transistor core, with the SAR logic in d_cosim and
 the array from its extraction, writes ones into every row and converts every
 count from 0 to 16. The model then converts the same counts while the logic
 takes the transistor's decisions, so both share the same capacitors.

@@ -28,16 +28,15 @@ def signoff_run():
 # ===========================================================================
 
 def block_figures(folder, header, netlist):
-    """Runs the step, capacitance, offset and reference decks and returns
-    their figures."""
+    """Runs the capacitance, offset and reference decks and returns their
+    figures."""
     figures = {}
-    for name, wanted in (("step", measure.STEP_FIGURES),
-                         ("capacitance", measure.CAPACITANCE_FIGURES),
+    for name, wanted in (("capacitance", measure.CAPACITANCE_FIGURES),
                          ("offset", measure.OFFSET_FIGURES)):
         text = measure.run_spice(measure.fill(HERE / f"{name}.sp", header, netlist), folder, name)
         figures[name] = measure.read_figures(text, wanted)
     logic = measure.logic_include(folder)
-    deck = core.deck("FENCOL model parameters, replica swing and sampled reference",
+    deck = core.deck("FENCOL model parameters, row step, replica swing and sampled reference",
                      measure.REFERENCE_COUNTS, core.reference_measures, header, netlist, logic)
     text = measure.run_spice(deck, folder, "reference")
     figures["reference"] = measure.read_figures(text, measure.reference_figures())
@@ -48,8 +47,7 @@ def model_parameters(folder, header, netlist, vdd):
     """Block figures, the model parameters drawn from them, and the file
     that holds those parameters."""
     figures = block_figures(folder, header, netlist)
-    values = measure.parameters(vdd, figures["step"], figures["capacitance"],
-                                figures["offset"], figures["reference"])
+    values = measure.parameters(vdd, figures["capacitance"], figures["offset"], figures["reference"])
     path = Path(folder) / "model_params.txt"
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     measure.write_parameters(path, values, f"Column model parameters at {corner}")

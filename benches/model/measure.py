@@ -32,16 +32,10 @@ class MeasureError(Exception):
 # ===========================================================================
 
 def environment():
-    """The environment for ngspice. Outside signoff the start-up file of the
-    last signoff run in build/ is taken, which sets one thread."""
-    env = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in env:
-        env["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "model" / "spice")
-        folder = Path(env["SPICE_USERINIT_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                           "set norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    return env
+    """The environment for ngspice, whose start-up file signoff names."""
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise MeasureError("SPICE_USERINIT_DIR is not set; run the bench through signoff")
+    return dict(os.environ)
 
 
 def fill(template, header, netlist):
@@ -137,11 +131,11 @@ def logic_level(volts, vdd, what):
 # Model parameters
 # ===========================================================================
 
-STEP_FIGURES = ("step_v", "step_low_v", "droop_depth_v", "pulse_s")
 OFFSET_FIGURES = ("offset_v", "decision_time_s")
 CAPACITANCE_FIGURES = ("open_a_ff", "open_ab_ff", "open_b_ff",
                        *(f"share{k}_{side}_ff" for k in range(CAPACITORS) for side in ("a", "ab", "b")))
-REFERENCE_COUNTS = (16, 0)
+REFERENCE_COUNTS = (16, 0, 1)
+DROOP_DEPTH = 0.55   # V, the depth at which step_droop is stated
 
 
 def reference_figures(counts=REFERENCE_COUNTS):
@@ -150,30 +144,49 @@ def reference_figures(counts=REFERENCE_COUNTS):
                               *(f"lift{k}" for k in range(CAPACITORS))))
 
 
-def parameters(vdd, step, capacitance, offset, reference):
-    """Model parameters in SI units from the figures of the four block decks."""
-    if not step["step_v"] > 0 or not step["droop_depth_v"] > 0 or not step["pulse_s"] > 0:
-        raise MeasureError("the one-row step, its depth or its pulse is not positive")
-    counts = sorted({int(name[1:].split("_")[0]) for name in reference})
-    if not counts:
-        raise MeasureError("no reference figures")
-    mean = lambda what: sum(reference[f"n{n}_{what}"] for n in counts) / len(counts)
-    pulse = mean("pulse")
+def droop_rate(step, full, rows=ROWS):
+    """The rate k (per volt) at which a row's current falls with the
+    bitline's drop, such that rows of one step each give `full`:
+    (1 - (1 - k step)^rows) / k = full. Found by bisection; the left side
+    falls as k rises."""
+    if not 0 < step < full:
+        raise MeasureError(f"the one-row step {step:g} V and full-scale drop {full:g} V do not fit")
+    drop = lambda k: rows * step if k == 0 else (1 - (1 - k * step) ** rows) / k
+    low, high = -5.0, 5.0
+    if not drop(high) < full < drop(low):
+        raise MeasureError(f"no droop rate within 5/V gives a full-scale drop of {full:g} V")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if drop(middle) > full:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
-    # The step deck's pulse runs about 2% longer than the core's at tt, with
-    # the same pulse generator and row drivers, so the step is scaled to the
-    # core's pulse. Both A and R then see the same pulse, as in the column.
+
+def parameters(vdd, capacitance, offset, reference):
+    """Model parameters in SI units from the figures of the block decks."""
+    counts = sorted({int(name[1:].split("_")[0]) for name in reference})
+    if not set(REFERENCE_COUNTS) <= set(counts):
+        raise MeasureError("the reference figures lack counts 0, 1 or 16")
+    mean = lambda what: sum(reference[f"n{n}_{what}"] for n in counts) / len(counts)
+
+    # The step and its droop are read on A in the core itself, at counts 1
+    # and 16, because the core's own pulse and its release of precharge on
+    # the evaluation edge set the charge that a row removes.
+    step = reference["n0_a"] - reference["n1_a"]
+    rate = droop_rate(step, reference["n0_a"] - reference["n16_a"])
     femto = 1e-15
     result = {"vdd": vdd,
-              "step": step["step_v"] * pulse / step["pulse_s"],
-              "step_droop": 1 - step["step_low_v"] / step["step_v"],
-              "droop_depth": step["droop_depth_v"],
+              "step": step,
+              "step_droop": rate * DROOP_DEPTH,
+              "droop_depth": DROOP_DEPTH,
               "r_swing": vdd - mean("r_iso"),
               "c_a": capacitance["open_a_ff"] * femto,
               "c_b": capacitance["open_b_ff"] * femto,
               "c_ab": capacitance["open_ab_ff"] * femto,
               "offset": offset["offset_v"],
-              "pulse_time": pulse,
+              "pulse_time": mean("pulse"),
               "decision_time": offset["decision_time_s"]}
     for k in range(CAPACITORS):
         across = capacitance[f"share{k}_ab_ff"] - capacitance["open_ab_ff"]
