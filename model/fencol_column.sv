@@ -26,10 +26,31 @@ module fencol_column (
     // ------------------------------------------------------------------------
     // Parameters
     // ------------------------------------------------------------------------
-    // Read from the file named by +fencol_params=PATH, one "name value" pair a
-    // line in SI units. Lines starting with # are comments. Every name in the
-    // required list must be given once; the mismatch names may be left out
-    // and are then zero.
+    // Read at time 0 from the file named by +fencol_params=PATH, one
+    // "name value" pair a line in SI units, # starting a comment line. The
+    // model stops with $fatal on a missing plusarg or file, an unknown or
+    // repeated name, a value that is no number, or a missing name below.
+    //
+    //   vdd                  supply
+    //   step                 one-row step on A from VDD
+    //   step_droop           loss of a row's current at droop_depth below VDD
+    //   droop_depth          drop of A at which step_droop is stated
+    //   r_swing              fall of R at isolation, full scale
+    //   c_a, c_b, c_ab       A and B to ground, A to B, every share open
+    //   capacitor_0..5       reference capacitors 8u 4u 2u 1u 1u u/2
+    //   plate_p_0..5         what plate p adds to its bitline once shared
+    //   plate_m_0..5         what plate m adds to its bitline once shared
+    //   vref_0..5            level across each capacitor after isolation
+    //   lift_0..5            rise of plate p above VDD after isolation
+    //   offset               B minus A at which DEC turns high
+    //   pulse_time           read pulse, EVAL to the trip
+    //   decision_time        comparator clock to DEC
+    //
+    // Mismatch, zero unless given:
+    //
+    //   row_deviation_0..15  relative step error of each row
+    //   replica_deviation    relative swing error of the replica
+    //   offset_mismatch      added to offset
 
     localparam int REQUIRED = 41;
     localparam int OPTIONAL = ROWS + 2;
@@ -163,6 +184,8 @@ module fencol_column (
     // ------------------------------------------------------------------------
     // Template and write port
     // ------------------------------------------------------------------------
+    // rfsh is not used. The refresh only keeps the stored zeros' stacks from
+    // taking charge from A, which the model never does.
 
     logic [ROWS-1:0] stored = '0;
 
