@@ -70,10 +70,11 @@ def compile_model(folder):
 def run_model(image, parameters, decisions=None, log=None):
     """Runs the model bench over every count and returns its output. With a
     decisions file the logic takes the transistor's decisions."""
-    command = ["vvp", "-n", str(image), f"+fencol_params={parameters}"]
+    image = Path(image).resolve()
+    command = ["vvp", "-n", str(image), f"+fencol_params={Path(parameters).resolve()}"]
     if decisions:
-        command.append(f"+decisions={decisions}")
-    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(image).parent)
+        command.append(f"+decisions={Path(decisions).resolve()}")
+    done = subprocess.run(command, capture_output=True, text=True, cwd=image.parent)
     text = done.stdout + done.stderr
     if log:
         Path(log).write_text(text)
