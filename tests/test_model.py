@@ -356,3 +356,37 @@ def test_read_model_refuses_garbled_or_missing(change):
 def test_read_model_refuses_repeat():
     with pytest.raises(MeasureError):
         measure.read_model(model_log() + "operation 5 code 5 err 0\n")
+
+
+# ---------------------------------------------------------------------------
+# Whole-core decks and commands
+# ---------------------------------------------------------------------------
+
+def test_spread_word_matches_model_bench():
+    import core
+    assert core.spread_word(0) == 0
+    assert core.spread_word(1) == 0x0001
+    assert core.spread_word(3) == 0x0421
+    assert core.spread_word(16) == 0xFFFF
+    assert all(bin(core.spread_word(n)).count("1") == n for n in range(17))
+
+
+def test_decision_times():
+    import core
+    # Start taken on the rising edge at 205 ns; the comparator clock of
+    # decision 1 rises on the falling edge 4.5 cycles later.
+    assert core.start_edge(20) == pytest.approx(205.0)
+    assert core.decision_edge(20, 1) == pytest.approx(250.0)
+    assert core.decision_edge(20, 5) == pytest.approx(290.0)
+    lines = core.decision_measures({16: 20})
+    assert ".meas tran n16_d1_a find v(xcore.a) at=249.85n" in lines
+    assert ".meas tran n16_d5_dec find v(dec) at=294.5n" in lines
+
+
+@pytest.mark.parametrize("command", ["agreement.py", "corners.py"])
+def test_commands_refuse_to_run_outside_signoff(command, tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / command)],
+                          capture_output=True, text=True, env=env, timeout=HANG_SECONDS)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
