@@ -93,6 +93,18 @@ flow:
 	flow/run.sh
 
 # ---------------------------------------------------------------------------
+# Model sweep
+# ---------------------------------------------------------------------------
+# Outside CI, one corner and one simulation at a time. Leaves its table in
+# build/model_sweep/model_sweep.md and each draw's code errors beside it.
+
+.PHONY: model-sweep
+DRAWS ?= 10000
+
+model-sweep: setup rtl gds
+	$(PYTHON) tools/model_sweep.py --draws $(DRAWS)
+
+# ---------------------------------------------------------------------------
 # Generated files
 # ---------------------------------------------------------------------------
 
