@@ -56,7 +56,7 @@ pytest: setup rtl gds
 # fails the target.
 signoff: setup rtl gds
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	@mkdir -p build/logs
 	@signoff run signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
 	signoff run signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \

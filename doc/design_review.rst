@@ -107,8 +107,9 @@ as built and the run that exercises it.
      - Switches are scaled with their capacitor and the balance capacitor on
        R absorbs the parasitics of R; the plate-m parasitic is carried as an
        explicit capacitor in ``fencol_cdac``.
-     - ``column`` and ``dac_levels`` at every corner. The model is not
-       built yet.
+     - ``column`` and ``dac_levels`` at every corner; the model carries
+       each plate's parasitic, measured by its own AC deck, and
+       ``model_agreement`` compares it with the transistors.
    * - R11
      - Decisions 4 and 5 have no redundancy.
      - moderate
@@ -249,7 +250,7 @@ The plan for the drawn array, the corner repairs, the model and the logic was
 read by one fresh reviewer against the specification, the locked limits and
 the sign-off command's documentation, with the landed netlists in hand and no
 simulation. The findings that bear on the array and the corners are listed
-below. F1 and F4 belong to the model and are closed with it.
+below. F1 and F4 belong to the model and are closed in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -292,4 +293,47 @@ below. F1 and F4 belong to the model and are closed with it.
      - Both configurations run at once, ``array_step`` holds one evaluation,
        every fault is aimed at a short bench, and the README keeps a table
        of each bench's CPU time from the run reports.
-     - CI's measured wall time in the README.
+     - CI's measured wall time in the README. The planted faults aim at
+       ``dac_levels`` (``first_threshold``), ``comparator_offset`` and
+       ``sar_logic``, and were each shown to fail their row in
+       ``signoff run signoff/fencol.toml --only faults``.
+
+6. Findings closed with the model and the logic
+================================================
+
+The two findings of the same review that bear on the real-number model are
+closed as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - F1
+     - A minus B in counts of the one-row step shrinks to 0.65 of a step at
+       the first decision and 0.49 at the last, so a 0.5-count limit on it
+       passes a model that is up to one count off.
+     - serious
+     - ``model_agreement`` compares A minus B just before each decision
+       divided by that decision's own scale, the step times
+       C_A/(C_A + 2 sum C_k) of the capacitors already shared, with the
+       model made to follow the transistor core's own decisions. The
+       datasheet states the offset and noise against the half count of
+       each decision.
+     - ``model_agreement`` at tt in CI; 0.264 count in ``signoff sim``
+       at 62d6e8d.
+   * - F4
+     - ``model_agreement`` runs at tt only, so CI made no model parameters
+       at the other corners.
+     - moderate
+     - ``model_corners`` runs the same block decks at all five corners and
+       prints the model's conversion error there (project rows
+       ``model_conversion`` and ``model_conversion_exact``). ``make
+       model-sweep`` takes each corner's parameters and that corner's
+       measured step and offset spreads.
+     - ``model_corners`` at every corner in CI; every count exact at the
+       five corners in ``signoff sim`` at 62d6e8d.

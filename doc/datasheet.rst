@@ -1,0 +1,955 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  -  FENCOL datasheet
+.. ---------------------------------------------------------------------------
+
+==========================================================
+FENCOL 16-row binary compute-in-memory column, SKY130
+==========================================================
+
+1. Description
+==============
+
+FENCOL stores a 16-bit correlation template and returns, as a 5-bit code, how
+many stored ones meet ones on a 16-bit input word (0 to 16). It serves the
+preamble correlator in the baseband of a low-power radio receiver. It is built
+in SKY130 for a 1.62 to 1.98 V supply and -40 to 85 C, and takes its clock and
+supply from the system.
+
+Each row is a 10T cell whose read port is a two-device stack on each storage
+node, so all sixteen read wordlines may open at once without disturbing a
+stored bit. Every matched row removes an equal charge from a precharged read
+bitline (A) during one timed pulse. A replica column of sixteen cells that
+store ones sees the same pulse on its own bitline (R), and the swing of R is
+sampled onto the reference capacitors of a charge-sharing MIM SAR. Every
+threshold is a ratio of charges, so the conversion tracks read current, pulse
+width and temperature without trimming. A timing bitline with its own read
+stacks ends the pulse, and a StrongARM latch makes the five decisions.
+
+The analog core ``fencol_core`` is written in SPICE, one block a file, with
+the 16-row array drawn (``layout/fencol_array.py``) and simulated from its
+extraction. The sequencer and SAR logic ``fencol_sar`` is SystemVerilog.
+``fencol_column`` is a real-number model of the core at the level that the
+logic sees.
+
+2. Block diagram and layout
+===========================
+
+The blocks and the signals between them are shown below.
+
+::
+
+  IN[15:0], WEN, WSEL[15:0], WDATA
+        |
+   SAR logic (fencol_sar) -- PRE_B, RFSH, EVAL, SAMP, POS/NEG[5:0], CMP_CLK --+
+        ^   ^                                                                  |
+        |   | TRIP                                                             v
+        |  pulse generator, timing bitline T <--- row drivers (16) ---> RWL[i], RWL_R[i], WWL[i]
+        |                                             |                         |
+        |                 array column (16 x 10T) --> A          replica column (16 x 10T) --> R, B
+        |                                             |                         |
+        |                                             +-- reference capacitors 8u 4u 2u 1u 1u u/2
+        |                                             |   sampled between VDD and R, shared across A and B
+        | DEC                                         v
+        +------------------------------ StrongARM comparator (inp = B, inn = A)
+
+The drawn array is 10.40 x 67.37 um (700.65 um2) with sixteen rows of
+10.40 x 3.70 um and a dummy row at each end. The figure below shows its
+bottom rows (``make png``).
+
+.. image:: fencol_array.png
+   :width: 60%
+
+3. Pins
+=======
+
+The pins of the column (logic and core together) are listed below. The core
+sees the logic's outputs only through its own transistor input buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Pin
+     - Dir
+     - Function
+   * - ``clk``
+     - in
+     - Operation clock, 100 MHz nominal
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, active low
+   * - ``start``
+     - in
+     - Starts an operation on the next rising edge, and is ignored while busy
+   * - ``in_word[15:0]``
+     - in
+     - Input word, captured with ``start``
+   * - ``wen``, ``wsel[15:0]``, ``wdata``
+     - in
+     - Write enable, one-hot row select and data, captured on each rising
+       edge while idle
+   * - ``code[4:0]``
+     - out
+     - Count of matched ones, valid with ``done``
+   * - ``done``
+     - out
+     - The code is valid, until the next ``start``
+   * - ``err``
+     - out
+     - The timing bitline did not end the read pulse before EVAL fell
+   * - ``busy``
+     - out
+     - An operation is running
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V, ground
+
+4. Operation and timing
+=======================
+
+One operation takes ten clock cycles, given in the table below. The code is
+valid 90.4 ns after the edge that accepts ``start`` at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 68
+
+   * - Cycle
+     - Phase
+     - Action
+   * - 1 to 2
+     - Precharge
+     - A, B, R, T and the plates go to VDD. In cycle 1 a refresh pulse opens
+       every read wordline while the bitlines are held, so no stack's inner
+       node charges later from a floating bitline.
+   * - 3
+     - Evaluate
+     - The read pulse opens RWL[i] for each high IN[i] and every replica
+       wordline. The timing bitline ends it, 1.36 to 3.12 ns later.
+   * - 4
+     - Guard
+     - The reference capacitors leave R on the falling edge, half a cycle
+       after EVAL. TRIP is sampled as EVAL falls and ERR is set if it is low.
+   * - 5 to 9
+     - Decisions
+     - Capacitor 8u with u/2 is shared at the first threshold (7.5 counts),
+       then capacitors 4u, 2u, 1u and 1u in the polarity of the decisions
+       before them. The comparator decides in the low half of each cycle.
+   * - 10
+     - Result
+     - ``code`` and ``done`` are set. The code is the decision sum minus
+       one, clamped at 0.
+
+A write is accepted on every rising edge with ``wen`` high while the column
+is idle. The write wordline is open only in the low half of the cycle, and
+the select and data it was opened with are held for half a cycle past its
+close, so ``wen`` may stay high over a whole template load.
+
+The figure below shows one operation at count 16 at tt (``pulse_trip``, run
+[P1] of section 14). A falls sixteen steps and R its full-scale swing during
+the pulse, T crosses its trip level and ends the pulse, and A and B move
+towards each other at every share.
+
+.. image:: fencol_operation.png
+   :width: 80%
+
+5. Electrical characteristics
+=============================
+
+The five corners of the specification are tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C, high RC), ff_hot (1.98 V, 85 C, low RC), sf_cold (1.62 V,
+-40 C) and fs_hot (1.62 V, 85 C). The key parameters over them are given
+below, from the whole sign-off run [S1] with the array extracted and the rest
+of the core on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 11 11 11 10 13
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corner of min / max
+   * - Operation time, precharge to valid code
+     - 90.40
+     - 90.40
+     - 90.41
+     - ns
+     - tt / ss_cold
+   * - Energy of the costliest operation (core)
+     - 7.42
+     - 9.26
+     - 13.37
+     - pJ
+     - fs_hot / ff_hot
+   * - Read pulse width
+     - 1.36
+     - 1.89
+     - 3.12
+     - ns
+     - ff_hot / ss_cold
+   * - Full-scale swing of R
+     - 388
+     - 512
+     - 599
+     - mV
+     - fs_hot / sf_cold
+   * - One-row step on the drawn array, mean of 30 (``array_step``)
+     - 26.0
+     - 34.0
+     - 40.6
+     - mV
+     - fs_hot / sf_cold
+   * - Trip level of the timing bitline
+     - 477
+     - 745
+     - 873
+     - mV
+     - sf_cold / ff_hot
+   * - First SAR threshold
+     - 7.43
+     - 7.55
+     - 7.56
+     - counts
+     - ff_hot / ss_cold
+   * - Comparator decision, 1 mV input
+     - 1.12
+     - 1.36
+     - 1.90
+     - ns
+     - ff_hot / fs_hot
+
+The logic's own energy is given apart in section 12. No block holds a
+feedback amplifier or a self-biased circuit, so no stability or start-up run
+applies. The comparator is a clocked latch reset in every cycle, and the pulse
+generator is a chain of gates ended by the timing bitline.
+
+Every row of the specification and the project's own rows are listed below
+with the limit, the worst figure, its corner and its source. "Extracted" means
+that the drawn array is simulated from Magic's extraction and the rest of the
+core from its schematic with estimated wire loads. ``signoff`` prints every
+figure of ``signoff/fencol.toml`` as "on the schematic", because the rest of
+the core is, while each run's ``cells.spice`` holds the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 14 13 12 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Run
+     - Source
+   * - function_typical, every count at tt
+     - 1 count
+     - 0
+     - tt
+     - S1
+     - extracted
+   * - readback of a written pattern
+     - 0 bits
+     - 0
+     - all
+     - S1
+     - extracted
+   * - conversion, every count 0 to 16
+     - 1 count
+     - 0
+     - all
+     - S1
+     - extracted
+   * - conversion_exact (stretch)
+     - 0 counts
+     - 0
+     - all
+     - S1
+     - extracted
+   * - bitline_step_spread, sigma/mean of 30
+     - 0.10
+     - 0.029
+     - tt
+     - B1
+     - extracted, schematic mismatch
+   * - array_step_spread, sigma/mean of 30 a corner
+     - 0.10
+     - 0.063
+     - fs_hot
+     - S1
+     - extracted
+   * - comparator_offset, sigma of 30
+     - 3 mV
+     - 2.04 mV
+     - tt
+     - S1
+     - schematic
+   * - hold_snm, lowest of 30 a corner
+     - 250 mV min
+     - 543 mV
+     - sf_cold
+     - S1
+     - schematic
+   * - operation_time
+     - 500 ns
+     - 90.41 ns
+     - ss_cold
+     - S1
+     - extracted
+   * - energy, costliest operation
+     - 10 pJ
+     - 9.26 pJ
+     - tt
+     - S1
+     - extracted
+   * - model_agreement
+     - 0.5 count
+     - 0.264 count
+     - tt
+     - M1
+     - model against extracted
+   * - logic_bench, failures
+     - 0
+     - 0
+     - none
+     - L1
+     - model and RTL
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     - none
+     - L1
+     - RTL in Icarus
+   * - logic_setup_slack
+     - 0 ns min
+     - 0.964 ns
+     - slow, fast
+     - F1
+     - routed logic
+   * - logic_hold_slack
+     - 0 ns min
+     - 0.113 ns
+     - slow, fast
+     - F1
+     - routed logic
+   * - logic_route, violations
+     - 0
+     - 0
+     - none
+     - F1
+     - routed logic
+   * - column_error_flags, trip_error
+     - 0
+     - 0
+     - all
+     - S1
+     - extracted
+   * - r_swing
+     - 350 to 650 mV
+     - 388 to 599 mV
+     - fs_hot, sf_cold
+     - S1
+     - extracted
+   * - vref_error
+     - -2 to 2%
+     - -0.90%
+     - ss_cold
+     - S1
+     - extracted
+   * - pulse_time
+     - 6 ns
+     - 3.12 ns
+     - ss_cold
+     - S1
+     - extracted
+   * - comparator_decision, rise and fall
+     - 2 ns
+     - 1.90 ns
+     - fs_hot
+     - S1
+     - schematic
+   * - step_droop
+     - 3%
+     - 2.34%
+     - fs_hot
+     - B1
+     - extracted
+   * - first_threshold
+     - 7.35 to 7.65 counts
+     - 7.43 to 7.56
+     - ff_hot, ss_cold
+     - S1
+     - extracted
+   * - model_conversion, model's worst error
+     - 1 count
+     - 0
+     - all
+     - M2
+     - model
+   * - read_snm, lowest of 30 a corner
+     - 250 mV min
+     - 528 mV
+     - sf_cold
+     - S1
+     - schematic
+   * - write_margin, lowest of 30 a corner
+     - 200 mV min
+     - 283 mV
+     - fs_hot
+     - S1
+     - schematic
+   * - hold, read and write cross-checks
+     - 250, 250, 200 mV min
+     - 582, 582, 415 mV
+     - sf_cold, sf_cold, fs_hot
+     - S1
+     - schematic
+
+6. Transfer
+===========
+
+The figure below gives the code against the count of matched rows at the five
+corners, from the ``column`` bench of run [S1]. Every count from 0 to 16
+converts exactly at every corner, including the count-8 word that puts ones
+on every stored zero and the first operation after a write. The written
+template reads back without error through the compute path.
+
+.. image:: fencol_transfer.png
+   :width: 80%
+
+7. Cell margins
+===============
+
+The margins are read from DC butterflies by the square method of
+"Investigating the Impact of Technology Scaling on Stability Performance of
+Sub-threshold Static Random Access Memory Bitcell Topologies" (Section II.A)
+and cross-checked with series noise sources at both inverter inputs, swept
+until the cell changes state (Section III.A). The hold margin is taken with
+every read wordline open and the read bitlines at VDD - 0.65 V. The read
+margin adds the write bitlines driven to either data value. The write margin
+is the smallest square in the old state's half of the write-mode butterfly
+with the real write driver, for both data values. The table below gives the
+lowest of 30 mismatch samples at each corner, in mV, on the schematic cell,
+from run [S1].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Margin (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Cross-check, worst
+   * - Hold SNM (250)
+     - 659
+     - 636
+     - 650
+     - 543
+     - 618
+     - 582
+   * - Read SNM (250)
+     - 658
+     - 621
+     - 649
+     - 528
+     - 614
+     - 582
+   * - Write margin (200)
+     - 572
+     - 562
+     - 564
+     - 588
+     - 283
+     - 415
+
+The butterfly of the lowest hold sample is shown below. The low pull-up ratio
+puts the inverters' trip point near 0.6 V, and the smaller lobe sets the
+margin.
+
+.. image:: fencol_butterfly.png
+   :width: 50%
+
+8. Mismatch and noise
+=====================
+
+The spreads of the one-row step and of the comparator offset are given below
+for 30 fixed-seed mismatch samples. The step on ``bitline_step`` is the
+extracted array with schematic mismatch on the rest (run [B1], every corner),
+and ``array_step`` is the extracted array alone, row 0 (run [S1]). The offset is
+from a slow differential ramp through the comparator with its real loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - bitline_step, sigma/mean
+     - 0.029
+     - 0.047
+     - 0.021
+     - 0.031
+     - 0.044
+   * - array_step, sigma/mean
+     - 0.043
+     - 0.060
+     - 0.053
+     - 0.054
+     - 0.063
+   * - Comparator offset sigma (mV)
+     - 2.04
+     - 1.74
+     - 2.33
+     - 1.83
+     - 1.92
+
+The offset at the other corners comes from the 30-sample runs of the model
+sweep [MS1]. ``array_step`` runs its read pulse at the default time step,
+1.93 ns at tt against the column's 1.89 ns, which leaves its spread, a ratio,
+in place. The histograms below are the samples at tt of run [S1].
+
+.. image:: fencol_mismatch.png
+   :width: 80%
+
+The shared capacitors sit across A and B, so one count at the comparator is
+the one-row step attenuated by C_A/(C_A + 2 sum C_k), with sum C_k the
+capacitance shared before the decision. The table below uses the extracted
+C_A of 788.5 fF at tt, the 35 mV step and the smallest full-scale swing of R
+(388 mV at fs_hot). The comparator's input-referred noise is an estimate from
+``.noise`` at a fixed bias of its integration phase, integrated up to 1/(2T)
+with T the time for the drains to fall 0.4 V, because ngspice has no periodic
+noise analysis (run [E1], schematic). It is 315 uV rms at tt and at most
+385 uV at ff_hot. The kT/C noise is 72 uV rms on C_R and on each bitline.
+Against a half count of 6 to 11 mV, the offset sets the margin at the last
+two decisions, which have no redundancy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 20 18
+
+   * - Decision
+     - sum C_k (fF)
+     - Attenuation
+     - Half count, 35 mV step (mV)
+     - Half count, smallest swing (mV)
+     - Bitline kT/C at the comparator (uV)
+   * - 1 (8u, u/2)
+     - 213.0
+     - 0.649
+     - 11.36
+     - 7.93
+     - 67
+   * - 2 (+4u)
+     - 313.3
+     - 0.557
+     - 9.75
+     - 6.80
+     - 57
+   * - 3 (+2u)
+     - 363.4
+     - 0.520
+     - 9.11
+     - 6.35
+     - 53
+   * - 4 (+1u)
+     - 388.4
+     - 0.504
+     - 8.82
+     - 6.15
+     - 52
+   * - 5 (+1u)
+     - 413.5
+     - 0.488
+     - 8.54
+     - 5.96
+     - 50
+
+9. Mismatch of the whole conversion
+===================================
+
+The whole column was run with mismatch on every device in a short deck from
+the column bench's generator (``make column-mismatch``, run [X1], 8 samples
+at tt and at ss_cold, array extracted). It converts the count-8 word with
+ones on every stored zero and counts 0, 7, 15 and 16, and prints B minus A
+before the fifth decision at counts 8 and 16 divided by that decision's own
+scale. A centred column gives +0.5 count at both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 30 21 21
+
+   * - Corner
+     - Samples exact
+     - Worst error
+     - Margin at count 8 (counts)
+     - Margin at count 16 (counts)
+   * - tt
+     - 8 of 8
+     - 0
+     - 0.45 to 0.63
+     - 0.09 to 0.60
+   * - ss_cold
+     - 7 of 8
+     - 1 (sample 5, counts 15 and 16 one low)
+     - 0.45 to 0.63
+     - 0.07 to 0.48
+
+The margin at count 16 spreads more than the one at count 8, so the spread
+left after centring is a gain spread of the replica against the array, two
+sums of sixteen stacks.
+
+The model converts every count over 10,000 fixed-seed draws at each corner
+(``make model-sweep``, run [MS1]), with each row's step, the replica's swing
+and the comparator offset drawn from the spreads measured at the same corner
+(the step sigma/mean of ``array_step`` with 30 samples on the extracted
+array, and the offset sigma of ``comparator_offset`` with 30 samples on the
+schematic). The
+table below gives the rate of codes off, a model figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 18 18 18
+
+   * - Corner
+     - Step sigma/mean
+     - Offset sigma (mV)
+     - Codes off by 1 or more
+     - Codes off by 2 or more
+     - Draws with a code off
+   * - tt
+     - 0.043
+     - 2.04
+     - 3.9%
+     - 0
+     - 14.4%
+   * - ss_cold
+     - 0.060
+     - 1.74
+     - 8.0%
+     - 5.9e-6
+     - 28.5%
+   * - ff_hot
+     - 0.053
+     - 2.33
+     - 4.8%
+     - 0
+     - 25.8%
+   * - sf_cold
+     - 0.054
+     - 1.83
+     - 4.7%
+     - 0
+     - 18.7%
+   * - fs_hot
+     - 0.063
+     - 1.92
+     - 7.9%
+     - 0
+     - 33.4%
+
+The errors grow with the count, from none at count 0 to 8 to 23% of the
+draws at counts 15 and 16, so the gain spread of the replica against the
+array sets them, as in run [X1]. The sweep overstates that spread, because
+the step spread of ``array_step`` holds the pulse generator's mismatch, which
+the column's rows and replica share, while the sweep draws it for each row
+apart. Noise is not modelled.
+
+10. Crossings
+=============
+
+Each block's shortest bench was run once outside CI at four crossings of the
+specification's ranges (``make crossings``, ``tools/crossings.toml``). The DC
+benches keep their 30 samples and the transient benches run on nominal
+devices. The table below is from run [C1], with the ``bitline_step`` row from
+run [C2].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Bench, figure
+     - ss 1.62 V -40 C, nominal RC
+     - ff 1.62 V 85 C, low RC
+     - ss 1.62 V -40 C, low RC
+     - ff 1.98 V 85 C, high RC
+   * - hold_snm, lowest of 30 (mV)
+     - 636
+     - 583
+     - 636
+     - 650
+   * - read_snm, lowest of 30 (mV)
+     - 636
+     - 588
+     - 636
+     - 655
+   * - write_margin, lowest of 30 (mV)
+     - 569
+     - 513
+     - 569
+     - 578
+   * - comparator_delay, rise / fall (ns)
+     - 1.83 / 1.73
+     - 1.50 / 1.44
+     - 1.83 / 1.73
+     - 1.12 / 1.08
+   * - bitline_step, step_droop (%)
+     - 1.34
+     - 2.31
+     - 1.31
+     - 1.55
+   * - pulse_trip, swing of R (mV)
+     - 553
+     - 440
+     - 586
+     - 508
+   * - pulse_trip, reference error (%)
+     - -0.30
+     - -0.31
+     - +0.02
+     - -0.31
+   * - pulse_trip, pulse (ns)
+     - 2.81
+     - 1.79
+     - 2.53
+     - 1.73
+
+Every row of the specification and of the project holds at the crossings.
+
+11. Real-number model
+=====================
+
+``model/fencol_column.sv`` models the analog core at the level that the
+logic sees, with ``real`` variables for A, B, R and both plates of every
+reference capacitor. Its equations are the following.
+
+* Every matched row draws a current that falls linearly with the drop of A,
+  so rows of total strength s take A down by (1 - exp(-k s))/k, with k set by
+  the measured droop. One row's strength gives exactly the measured step.
+* R falls by the replica's full-scale swing, and each capacitor holds its own
+  sampled reference, with plate p lifted above VDD after isolation.
+* A share joins a capacitor between A and B, adds its plate parasitics to the
+  bitline on either side and brings its plates' charge, and the two node
+  equations (with the A-to-B capacitance) give the new levels.
+* DEC turns high when B stands above A by more than the offset.
+
+Its parameters are read from a text file at time 0, and a missing file or
+parameter stops the simulation. Per-row step deviations, a replica deviation
+and an offset term can be added for mismatch draws.
+
+The parameters come from block decks run at the same corner in the same
+sign-off run (``benches/model/``): an AC deck for C_A, C_B, the A-to-B
+capacitance, every capacitor and its plates' parasitics, a comparator offset
+and delay deck, and a short core deck at counts 0, 1 and 16 for the step,
+its droop, the swing of R, the sampled references and the plates' lift.
+``model_agreement`` then runs the transistor core with the SAR logic in
+d_cosim over every count from 0 to 16, and the model over the same counts with
+the logic made to take the transistor's decisions, so both share the same
+capacitors at every decision.
+
+The figure compared is A minus B just before each decision, divided by that
+decision's own scale, the one-row step times C_A/(C_A + 2 sum C_k) of the
+capacitors already shared. In plain steps a count shrinks to 0.65 of a step at
+the first decision and 0.49 at the last, so a model one count off could pass
+a 0.5-count limit. The table below gives the model's figures at tt from run
+[M1] and at every corner from run [M2].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 14 30
+
+   * - Figure
+     - Value
+     - Run, source
+   * - Largest model-minus-transistor difference, A minus B before a
+       decision over its scale, every count and decision (limit 0.5)
+     - 0.264 count
+     - M1, model against extracted array
+   * - Transistor codes off, every count
+     - 0
+     - M1, extracted array
+   * - Model codes off with its own decisions, every count, five corners
+     - 0
+     - M2, model
+
+The model stands above the transistor core at every decision by 0 to
+0.26 count, about 0.12 count at the first decision, with a step of 0.14 count
+between counts 7 and 8 at the second. The charge that the share switches take
+as they close and the comparator's input state after a decision are not in
+the model, and neither was checked as the cause.
+
+12. SAR logic
+=============
+
+The sequencer and SAR logic ``fencol_sar`` is synthesisable
+SystemVerilog. The comparator clock and the write wordline strobe are low
+phases of the clock, each made by a latch-based clock gate
+(``sky130_fd_sc_hd__dlclkp`` on the inverted clock) whose enable is latched
+while the clock is high, so no glitch can open a write wordline or clock the
+comparator outside its cycles. Six groups of registers that hold their value
+in most cycles (the input word, the sequence flags, the capacitor polarities,
+the code and the two halves of the write port) take their clock from gates of
+the same kind, enabled only in the cycles in which they can change.
+
+The logic is checked by a self-checking testbench around the real-number
+model (``tb/fencol_sar_tb.sv``) and a reset test (``tb/fencol_reset_tb.sv``),
+both in Icarus through the command bench ``sar_logic``. The testbench writes
+five templates with ``wen`` held high and alternating data, reads each back
+through the compute path, converts every count that each template allows
+(every count from 0 to 16 occurs), forces a wrong last decision at count 0,
+makes the model's trip late (ERR must be set), pulses START during an
+operation and resets in the middle of one. The reset test checks every one
+of the 59 output bits for X or Z right after reset is asserted and released
+and after every clock edge through idle, a write and an operation.
+
+The logic is placed and routed by the PDK's stock OpenROAD flow on sky130hd
+(``flow/run.sh``, ``make flow``) in a 90 x 90 um die, timed at the slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5%
+early and late derate, and its power is taken with OpenSTA over one operation
+of the routed netlist in Icarus at the typical Liberty corner. The table
+below gives the figures of runs [L1] and [F1].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Where
+   * - Testbench failures
+     - 0
+     - 121 operations
+   * - Outputs unknown after reset
+     - 0
+     - 93 checks
+   * - Worst setup slack
+     - 0.964 ns
+     - slow corner
+   * - Worst hold slack
+     - 0.113 ns
+     - slow corner
+   * - Detailed-route violations
+     - 0
+     -
+   * - Cells, tap cells included
+     - 342
+     -
+   * - Standard-cell area
+     - 3550 um2
+     -
+   * - Energy per operation, logic alone
+     - 22.8 pJ
+     - tt Liberty, routed
+
+The logic's energy is stated apart from the analog core's 9.26 pJ, which the
+energy row holds. Flip-flops take 38.5% of it, the clock network with its
+gates 34.6% and the other logic 26.9%. Combinational gates have no delay in
+that simulation, so glitch power is not counted.
+
+13. Planted faults
+==================
+
+Four deliberate test bugs are kept as patches that ``signoff`` applies to a
+copy of the project. Each must turn a passing item into a failing one. The
+table below gives each slip and the check that catches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``open_read_contact``
+     - The read stacks of the drawn cell lose their bitline contact.
+     - LVS of ``signoff/fencol_array.toml``
+   * - ``replica_short_stack``
+     - The replica's storage device is 3.5 um long instead of 4 um, which
+       raises the full-scale swing of R by about 9% at tt, a figure that the
+       model takes from its block decks.
+     - ``first_threshold`` (``dac_levels``), 8.27 counts at tt against
+       7.35 to 7.65
+   * - ``comparator_short_pair``
+     - The comparator's input pair is left at 0.15 um instead of 1 um.
+     - ``comparator_offset``, 4.27 mV sigma at tt against 3 mV
+   * - ``sar_clamp_dropped``
+     - The logic's clamp of the code at zero is dropped, so a low last
+       decision at count 0 reads 31.
+     - ``logic_bench`` (``sar_logic``), 2 failures
+
+The three faults of the column's configuration were each shown to fail their
+row once in run [FR1]: ``first_threshold`` read 8.07 to 8.32 counts at the
+five corners with the short replica stack, the offset sigma rose to 4.27 mV,
+and the logic bench counted 2 failures. The layout fault failed LVS in run
+[S1]. CI runs every fault in every whole sign-off.
+
+14. Runs
+========
+
+Every figure in this datasheet comes from one of the runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - Command
+     - Tree
+   * - S1
+     - ``.ci/run`` (``make test``: pytest and ``signoff run`` on
+       ``signoff/fencol.toml`` and ``signoff/fencol_array.toml``)
+     - clean clone of 2274150
+   * - B1
+     - ``signoff sim signoff/fencol.toml bitline_step --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot``, 30 samples at each corner
+     - 9f8d52e
+   * - P1
+     - ``signoff sim signoff/fencol.toml pulse_trip --corner tt``
+     - ecf9747
+   * - E1
+     - ``make estimates CORNER=tt`` and ``CORNER=ff_hot``
+     - c395dff
+   * - X1
+     - ``signoff sim -j 3 tools/column_mismatch.toml column_mismatch
+       --corner tt,ss_cold --samples 8``
+     - c395dff
+   * - C1
+     - ``make crossings``
+     - DC part before the DAC changes of ``doc/failures.rst`` items 9 to
+       12, which none of its benches holds; transient part at c395dff
+   * - C2
+     - ``signoff sim --samples 0 tools/crossings.toml bitline_step`` at
+       the four crossings
+     - 9f8d52e
+   * - FR1
+     - ``signoff run signoff/fencol.toml --only faults -j 4``; the three
+       patched copies ran, the clean baseline was stopped
+     - b6c3483
+   * - L1
+     - ``signoff sim signoff/fencol.toml sar_logic --corner tt``
+     - b6c3483
+   * - F1
+     - ``signoff sim signoff/fencol.toml sar_flow --corner tt``
+     - b6c3483
+   * - M1
+     - ``signoff sim signoff/fencol.toml model_agreement --corner tt``
+     - 62d6e8d
+   * - M2
+     - ``signoff sim signoff/fencol.toml model_corners --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot``
+     - 62d6e8d
+   * - MS1
+     - ``make model-sweep`` (10,000 draws a corner, with
+       ``comparator_offset`` and ``array_step`` at 30 samples a corner)
+     - d54fdf8, whose circuit and logic equal 2274150's
+
+The circuit under ``spice/`` and ``layout/`` is the same in every run from
+c395dff on. The plots are drawn by ``doc/plots.py`` (``make plots``) from the
+run folders of [S1], with the waveforms of [P1].
