@@ -510,3 +510,16 @@ copies of ``pulse_trip`` at tt, the two versions of the logic gave a swing of
 R of 512.55 and 512.43 mV, a pulse of 1.8882 and 1.8878 ns and the same
 supply charge, a difference four to five times smaller than at the default
 tolerance.
+
+21. Model one count low at ff_hot with the step from a one-row deck
+===================================================================
+
+The first ``model_corners`` took the model's step and droop from a one-row
+deck like ``bitline_step``. At tt the model agreed with the transistor core to
+0.264 count, but at ff_hot it read counts 11 to 16 one count low, where the
+transistor column converts them exactly. The deck gave a droop of +8.6% at
+ff_hot, against -3.9% read on A in the core between counts 1 and 16, because
+the deck's row sees other loads and pulse timing than the column's rows. The
+step and its droop now come from A in a short core deck at counts 1 and 16,
+and ``model_corners`` converts every count exactly at all five corners
+(``signoff sim signoff/fencol.toml model_corners`` at 62d6e8d).
