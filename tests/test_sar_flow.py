@@ -12,8 +12,64 @@ CASES = ROOT / "tests" / "cases" / "sar_flow"
 sys.path.insert(0, str(ROOT / "benches"))
 import sar_flow  # noqa: E402
 
+# Value change dumps of one operation, written out here so that no dump file
+# is kept in the tree
+DUMPS = {
+    "dump_ps.vcd": """$date
+	one operation
+$end
+$timescale
+	1ps
+$end
+$scope module power_tb $end
+$var reg 1 0 clk $end
+$var reg 1 1 window $end
+$upscope $end
+$enddefinitions $end
+#124500
+$dumpvars
+00
+11
+$end
+#125000
+10
+#130000
+00
+#135000
+10
+#224500
+01
+""",
+    "dump_10ps.vcd": """$timescale 10ps $end
+$scope module power_tb $end
+$var reg 1 0 clk $end
+$upscope $end
+$enddefinitions $end
+#2000
+00
+#2500
+10
+#7000
+00
+""",
+    "dump_empty.vcd": """$timescale
+	1ps
+$end
+$scope module power_tb $end
+$var reg 1 0 clk $end
+$upscope $end
+$enddefinitions $end
+#124500
+$dumpvars
+00
+$end
+""",
+}
+
 
 def case(name):
+    if name in DUMPS:
+        return DUMPS[name]
     return (CASES / name).read_text()
 
 
@@ -149,7 +205,7 @@ def flow_tree(work):
     shutil.copy(CASES / "timing_fast.rpt", reports / "6_timing_fast.rpt")
     shutil.copy(CASES / "power_typical.rpt", reports / "6_power_typical.rpt")
     shutil.copy(CASES / "route_metrics.json", logs / "5_2_route.json")
-    shutil.copy(CASES / "dump_ps.vcd", work / "power_tb.vcd")
+    (work / "power_tb.vcd").write_text(DUMPS["dump_ps.vcd"])
     return reports
 
 
