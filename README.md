@@ -154,8 +154,9 @@ machine and is not part of this tree. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending`.
 
-The kit is found through `$PDK_ROOT`. ngspice (with d_cosim), Icarus Verilog,
-KLayout, Magic, Netgen, make and Python 3 with `venv` are needed. Two commands
+The kit is found through `$PDK_ROOT` and OpenROAD-flow-scripts through
+`$FLOW_HOME`. ngspice (with d_cosim), Icarus Verilog, KLayout, Magic, Netgen,
+OpenROAD, Yosys, make and Python 3 with `venv` are needed. Two commands
 do all set-up:
 
 | Command | Action |
