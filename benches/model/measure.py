@@ -5,10 +5,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from column_post import MeasureError, logic_level  # noqa: E402,F401
+
 CAPACITORS = 6
 STEPS = 5
 ROWS = 16
@@ -21,10 +26,6 @@ SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(
                          r"unable to open|undefined parameter|no such vector|"
                          r"is not a valid .* line|too (few|many) parameters", re.I)
 FAILED_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*failed|\bmeas\w*\s+\w+\s+(\w+).*failed", re.I)
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ===========================================================================
@@ -117,14 +118,6 @@ def read_figures(text, names):
     if missing:
         raise MeasureError(f"no figure for {', '.join(missing[:4])}")
     return found
-
-
-def logic_level(volts, vdd, what):
-    if volts > 0.8 * vdd:
-        return 1
-    if volts < 0.2 * vdd:
-        return 0
-    raise MeasureError(f"{what} sits at {volts:.3f} V, neither 0 nor 1")
 
 
 # ===========================================================================
