@@ -112,6 +112,33 @@ def sequence(mode="column"):
     return cycles, operations
 
 
+
+def logic_instance():
+    """The SAR logic in d_cosim, its buses most significant bit first."""
+    bus = lambda name: " ".join(f"{name}{i}" for i in reversed(range(ROWS)))
+    return ["xlogic clk rst_n start",
+            f"+ {bus('in_word')}",
+            f"+ wen {bus('wsel')} wdata dec trip",
+            "+ code4 code3 code2 code1 code0 done err busy",
+            "+ pre_b rfsh eval samp pos5 pos4 pos3 pos2 pos1 pos0 neg5 neg4 neg3 neg2 neg1 neg0",
+            f"+ cmp_clk wen_c {bus('wsel_c')} wdata_c",
+            f"+ {bus('in_c')}",
+            "+ vdd 0 fencol_logic"]
+
+
+def result_loads():
+    return [f"cl_{name} {name} 0 5f"
+            for name in ("code4", "code3", "code2", "code1", "code0", "done", "err", "busy")]
+
+
+def core_instance():
+    """The analog core, its buses least significant bit first."""
+    forward = lambda name: " ".join(f"{name}{i}" for i in range(ROWS))
+    return ["xcore pre_b rfsh eval samp pos0 pos1 pos2 pos3 pos4 pos5 neg0 neg1 neg2 neg3 neg4 neg5",
+            f"+ cmp_clk wen_c {forward('wsel_c')}",
+            f"+ wdata_c {forward('in_c')}",
+            "+ dec trip vdd 0 fencol_core"]
+
 def pwl(levels):
     """PWL text for a list of 0/1 levels, one per cycle."""
     points = [(0.0, levels[0])]
@@ -175,29 +202,10 @@ def deck(mode="column"):
         out.append(f"v{name} {name}_s 0 {pwl(levels)}")
         out.append(f"r{name} {name}_s {name} 1k")
         out.append(f"c{name} {name} 0 5f")
-    bus = lambda name: " ".join(f"{name}{i}" for i in reversed(range(ROWS)))
-    out += ["",
-            "* logic",
-            "xlogic clk rst_n start",
-            f"+ {bus('in_word')}",
-            f"+ wen {bus('wsel')} wdata dec trip",
-            "+ code4 code3 code2 code1 code0 done err busy",
-            "+ pre_b rfsh eval samp pos5 pos4 pos3 pos2 pos1 pos0 neg5 neg4 neg3 neg2 neg1 neg0",
-            f"+ cmp_clk wen_c {bus('wsel_c')} wdata_c",
-            f"+ {bus('in_c')}",
-            "+ vdd 0 fencol_logic",
-            "",
-            "* result outputs loaded with a register input and 20 um of wire",
-            ]
-    for name in ("code4", "code3", "code2", "code1", "code0", "done", "err", "busy"):
-        out.append(f"cl_{name} {name} 0 5f")
-    fwd = lambda name: " ".join(f"{name}{i}" for i in range(ROWS))
-    out += ["",
-            "* analog core",
-            "xcore pre_b rfsh eval samp pos0 pos1 pos2 pos3 pos4 pos5 neg0 neg1 neg2 neg3 neg4 neg5",
-            f"+ cmp_clk wen_c {fwd('wsel_c')}",
-            f"+ wdata_c {fwd('in_c')}",
-            "+ dec trip vdd 0 fencol_core",
+    out += ["", "* logic", *logic_instance(),
+            "", "* result outputs loaded with a register input and 20 um of wire",
+            *result_loads(),
+            "", "* analog core", *core_instance(),
             "",
             f".tran 0.2n {stop:g}n",
             ".save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(err) v(trip) i(vdd)",

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
-from gen_column_bench import EDGE, OP_CYCLES, PERIOD, ROWS, SETUP, pwl  # noqa: E402
+from gen_column_bench import (EDGE, OP_CYCLES, PERIOD, ROWS, SETUP, core_instance,  # noqa: E402
+                              logic_instance, pwl, result_loads)
 
 STEPS = 5
 ISOLATED = 3.8       # cycles after the start edge: plate m open, no share yet
@@ -76,8 +77,6 @@ def deck(title, counts, measures, header, netlist, logic):
     """Whole-core deck: the SAR logic in d_cosim, every row written to one,
     then one operation for each count, with the given measure lines."""
     cycles, starts = sequence(counts)
-    bus = lambda name: " ".join(f"{name}{i}" for i in reversed(range(ROWS)))
-    ahead = lambda name: " ".join(f"{name}{i}" for i in range(ROWS))
     lines = [title,
              f".include {header}",
              f".include {netlist}",
@@ -95,20 +94,9 @@ def deck(title, counts, measures, header, netlist, logic):
              *stimulus(cycles),
              "",
              "* logic and core",
-             "xlogic clk rst_n start",
-             f"+ {bus('in_word')}",
-             f"+ wen {bus('wsel')} wdata dec trip",
-             "+ code4 code3 code2 code1 code0 done err busy",
-             "+ pre_b rfsh eval samp pos5 pos4 pos3 pos2 pos1 pos0 neg5 neg4 neg3 neg2 neg1 neg0",
-             f"+ cmp_clk wen_c {bus('wsel_c')} wdata_c",
-             f"+ {bus('in_c')}",
-             "+ vdd 0 fencol_logic",
-             *(f"cl_{name} {name} 0 5f" for name in
-               ("code4", "code3", "code2", "code1", "code0", "done", "err", "busy")),
-             "xcore pre_b rfsh eval samp pos0 pos1 pos2 pos3 pos4 pos5 neg0 neg1 neg2 neg3 neg4 neg5",
-             f"+ cmp_clk wen_c {ahead('wsel_c')}",
-             f"+ wdata_c {ahead('in_c')}",
-             "+ dec trip vdd 0 fencol_core",
+             *logic_instance(),
+             *result_loads(),
+             *core_instance(),
              "",
              f".tran 0.2n {len(cycles) * PERIOD:g}n",
              ".save v(code0) v(code1) v(code2) v(code3) v(code4) v(dec) v(err)",
