@@ -16,10 +16,10 @@ xwa_qb wblb wwl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630
 * read stack on q
 * The access device is the cascode next to the bitline, so the long device's
 * gate never switches and its channel charge stays off the bitline.
-xra_q  rbl  rwl rmid_q  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72 $ near-minimum cascode, small RWL load
-xrs_q  rmid_q  q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42 $ 12.5 uA at tt, 2 ns for a 32 mV step on 0.8 pF, 1.7 um2 for 0.4% current sigma
+xra_q  rbl  rwl rmid_q  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.1260 pd=2.26 ps=1.14 $ sets the stack current as a source follower, 0.25 um2 for under 1% current sigma
+xrs_q  rmid_q  q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42 $ in triode under the follower, 12.6 uA at tt, 2 ns for a 32 mV step on 0.8 pF
 
 * read stack on qb
-xra_qb rblb rwl rmid_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xra_qb rblb rwl rmid_qb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.1260 pd=2.26 ps=1.14
 xrs_qb rmid_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 .ends fencol_cell
