@@ -15,7 +15,7 @@ stored-zero word (count 8) and counts 0, 7, 15 and 16, with A minus B before
 the last decision at counts 8, 15 and 16 for benches/mismatch_post.py.
 benches/dac_levels.sp writes all ones and converts the counts 16, 7, 8 and 9,
 for A - B before each decision, the threshold positions and the charge of
-one replica stack.
+one count.
 Run it again after changing a sequence: python3 tools/gen_column_bench.py
 """
 from pathlib import Path
@@ -280,21 +280,24 @@ def deck(mode="column"):
 
 
 def level_measures(operations):
-    """A - B before each decision, threshold positions, stack charge and
+    """A - B before each decision, threshold positions, one count's charge and
     the charge that the off share switches pass before their capacitor is
     shared."""
     start = {(f"n{op['expect']}" if op["kind"] == "count" else "zero"):
              op["start_cycle"] * PERIOD + PERIOD / 2 for op in operations}
     decision = lambda t0, k: t0 + 3.5 * PERIOD + k * PERIOD - 0.15
     # ngspice reads the current of a device name that does not exist as zero,
-    # so these names must follow the device types in the cell and the DAC. The
-    # array is simulated from its extraction, whose devices are renumbered, so
-    # one stack's charge is read on the replica only.
-    stack = "@m.xcore.xreplica.xcell0.xra_q.msky130_fd_pr__nfet_01v8[id]"
+    # so these names must follow the device types in the DAC. The array and
+    # the replica are simulated from their extractions, whose devices are
+    # renumbered, so one count's charge is read on the DAC. The 8u capacitor
+    # is C_R/4, and while plate m follows R its plate p is held at VDD, whose
+    # switch then passes the capacitor's own charge, four counts' worth, and
+    # none of the plates' parasitics.
+    sampling = "@m.xcore.xcdac.xsv0.msky130_fd_pr__pfet_01v8[id]"
     switch = "@m.xcore.xcdac.x{}{}.msky130_fd_pr__pfet_01v8[id]"
     out = ["",
-           "* stack and switch currents",
-           ".save " + stack,
+           "* sampling and share switch currents",
+           ".save " + sampling,
            ".save " + " ".join(switch.format(s, k) for k in range(1, 5)
                                for s in ("pa", "ma", "pb", "mb")),
            ".save v(xcore.xcdac.p3) v(xcore.xcdac.m3)",
@@ -326,10 +329,10 @@ def level_measures(operations):
         t0 = start[f"n{count}"]
         evaluate, isolate = t0 + 2 * PERIOD, t0 + 3.5 * PERIOD
         out += ["",
-                f"* charge of one replica stack, count {count}",
-                f".meas tran n{count}_q_replica integ {stack}"
+                f"* charge of one count, a quarter of the 8u capacitor's, count {count}",
+                f".meas tran n{count}_q_sampled integ {sampling}"
                 f" from={evaluate:g}n to={isolate:g}n",
-                f".meas tran n{count}_q_replica_fc param='n{count}_q_replica*1e15'",
+                f".meas tran n{count}_q_count_fc param='abs(n{count}_q_sampled)*1e15/4'",
                 f".meas tran n{count}_r_min min v(xcore.r) from={evaluate:g}n to={isolate:g}n",
                 f".meas tran n{count}_a_min min v(xcore.a) from={evaluate:g}n to={isolate:g}n",
                 f".meas tran n{count}_r_iso find v(xcore.r) at={isolate:g}n",
@@ -351,7 +354,7 @@ def level_measures(operations):
         out += [f".meas tran {label}_leak_a_fc param='-({'+'.join(into_a)})*1e15'",
                 f".meas tran {label}_leak_b_fc param='-({'+'.join(into_b)})*1e15'",
                 f".meas tran {label}_leak_counts param='({label}_leak_a_fc-{label}_leak_b_fc)"
-                f"/n8_q_replica_fc'"]
+                f"/n8_q_count_fc'"]
     out += [".meas tran a_peak_mv max par('(v(xcore.a)-v(vdd))*1000')"
             f" from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n",
             ".end"]
