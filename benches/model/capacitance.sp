@@ -4,7 +4,6 @@ FENCOL model parameters, capacitances of A and B and the reference capacitors
 * ---------------------------------------------------------------------------
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/fencol_replica.sp
 
 * ===========================================================================
 * Bias

@@ -80,7 +80,6 @@ def deck(title, counts, measures, header, netlist, logic):
     lines = [title,
              f".include {header}",
              f".include {netlist}",
-             f".include {ROOT}/spice/fencol_replica.sp",
              f".include {ROOT}/spice/fencol_core.sp",
              f".include {logic}",
              "",
