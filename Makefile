@@ -52,17 +52,29 @@ test: setup rtl gds pytest signoff
 pytest: setup rtl gds
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run at once, each with its own log, and either failing
-# fails the target.
+# The three configurations run at once, each with its own share of the cores
+# and its own log, and any failing fails the target. The column takes what the
+# array and the replica leave. Under four cores they run one after another on
+# every core instead.
+CORES := $(shell nproc)
+
 signoff: setup rtl gds
 	@echo "Open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	@mkdir -p build/logs
-	@signoff run signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
-	signoff run signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \
-	wait $$column; column_rc=$$?; wait $$array; array_rc=$$?; \
-	cat build/logs/fencol.log build/logs/fencol_array.log; \
-	test $$column_rc -eq 0 && test $$array_rc -eq 0
+	@if [ $(CORES) -ge 4 ]; then \
+	    array_cores=$$(( $(CORES) / 4 )); column_cores=$$(( $(CORES) - array_cores - 1 )); \
+	    signoff run -j $$column_cores signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
+	    signoff run -j $$array_cores signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \
+	    signoff run -j 1 signoff/fencol_replica.toml > build/logs/fencol_replica.log 2>&1 & replica=$$!; \
+	    wait $$column; column_rc=$$?; wait $$array; array_rc=$$?; wait $$replica; replica_rc=$$?; \
+	else \
+	    signoff run -j $(CORES) signoff/fencol.toml > build/logs/fencol.log 2>&1; column_rc=$$?; \
+	    signoff run -j $(CORES) signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1; array_rc=$$?; \
+	    signoff run -j $(CORES) signoff/fencol_replica.toml > build/logs/fencol_replica.log 2>&1; replica_rc=$$?; \
+	fi; \
+	cat build/logs/fencol.log build/logs/fencol_array.log build/logs/fencol_replica.log; \
+	test $$column_rc -eq 0 && test $$array_rc -eq 0 && test $$replica_rc -eq 0
 
 # ---------------------------------------------------------------------------
 # Runs outside CI
