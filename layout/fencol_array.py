@@ -39,7 +39,7 @@ LABEL = {MET2: (69, 5), MET3: (70, 5)}
 H  = 3.70                  # row pitch
 CX = 0.75                  # left edge of the storage core
 XS = CX + 4.45             # left edge of the read stacks
-W  = XS + 5.20             # cell width
+W  = XS + 5.50             # cell width
 YB = 0.80                  # bottom of the core's nfet diffusion
 YP = 2.79                  # bottom of the core's pfet diffusion
 STACK_Y = (0.475, 1.645)   # bottoms of the RBL stack (on q) and RBLB stack (on qb)
@@ -47,8 +47,12 @@ WWL_Y = YB - 0.275         # write wordline track on metal3
 RWL_Y = 2.77               # read wordline track on metal3
 
 # column wires on metal2, by centre
+# RBL runs over the read stacks, clear of the read wordline on metal3. The
+# shield, a VSS wire between RBLB and RBL, keeps the two bitlines from coupling.
 COLUMN = {"wbl": CX - 0.35, "vdd": CX + 1.345, "wblb": CX + 2.875,
-          "rblb": CX + 3.50, "rbl": CX + 4.00, "vss": XS + 4.785}
+          "rblb": CX + 3.50, "shield": CX + 4.15, "rbl": XS + 1.60,
+          "vss": XS + 5.075}
+SUPPLIES = ("vdd", "vss", "shield")   # wires that also cross the dummy rows
 WIRE = 0.30
 
 
@@ -168,16 +172,34 @@ def draw_core(cell, dummy):
 # ---------------------------------------------------------------------------
 # Read stacks
 # ---------------------------------------------------------------------------
+# Every read stack is one drawing in one orientation, bitline contact on the
+# left, and rows differ only by their mirror in y, so diffusion edges, contacts
+# and neighbours match from row to row. The extraction carries no stress
+# parameters and cannot see a slip here; tests/test_layout.py compares the
+# drawings. Only the bitline taps differ: the q stack reaches RBL on metal1 to
+# the right, and the qb stack reaches RBLB on local interconnect to the left,
+# under the VSS shield.
 def draw_stack(cell, y):
-    """One read stack with its bottom edge at y: RWL cascode, then the long device."""
-    box(cell, DIFF, XS, y, XS + 4.93, y + 0.42)
-    box(cell, POLY, XS + 0.645, y - 0.13, XS + 4.645, y + 0.83)
+    """One read stack with its bottom edge at y: RWL access device, then the long device."""
+    # diffusion 0.84 um at the access device and 0.42 um at the long device;
+    # the step sits 0.25 um past the access gate and 0.10 um before the long gate
+    cell.add(gdstk.Polygon([(XS, y), (XS + 5.22, y), (XS + 5.22, y + 0.42),
+                            (XS + 0.835, y + 0.42), (XS + 0.835, y + 0.84),
+                            (XS, y + 0.84)], layer=DIFF[0], datatype=DIFF[1]))
+
+    # long gate, contacted above the narrow diffusion
+    box(cell, POLY, XS + 0.935, y - 0.13, XS + 4.935, y + 0.83)
+    contact(cell, XS + 1.03, y + 0.61)
+    box(cell, NPC, XS + 0.93, y + 0.51, XS + 1.30, y + 0.88)
+    box(cell, LI, XS + 0.95, y + 0.61, XS + 1.28, y + 0.78)
+    up_to_m1(cell, XS + 1.115, y + 0.695)
+
+    # bitline contacts on the left, VSS contact on the right
     contact(cell, XS + 0.06, y + 0.125)
-    contact(cell, XS + 4.70, y + 0.125)
-    contact(cell, XS + 0.75, y + 0.61)
-    box(cell, LI, XS + 0.67, y + 0.61, XS + 1.00, y + 0.78)
-    box(cell, LI, COLUMN["rblb"] - 0.165, y + 0.045, XS + 0.23, y + 0.375)
-    up_to_m1(cell, XS + 0.835, y + 0.695)
+    contact(cell, XS + 0.06, y + 0.545)
+    box(cell, LI, XS - 0.02, y + 0.045, XS + 0.23, y + 0.795)
+    up_to_m1(cell, XS + 0.145, y + 0.21)
+    contact(cell, XS + 4.99, y + 0.125)
     up_to_m2(cell, COLUMN["vss"], y + 0.21)
 
 
@@ -187,22 +209,25 @@ def draw_stacks(cell, dummy):
 
     # shared read wordline gate and its contact
     low, high = STACK_Y
-    box(cell, POLY, XS + 0.285, low - 0.13, XS + 0.435, RWL_Y + 0.165)
-    box(cell, POLY, XS + 0.165, RWL_Y - 0.165, XS + 0.435, RWL_Y + 0.165)
+    box(cell, POLY, XS + 0.285, low - 0.13, XS + 0.585, RWL_Y + 0.165)
+    box(cell, POLY, XS + 0.165, RWL_Y - 0.165, XS + 0.585, RWL_Y + 0.165)
     contact(cell, XS + 0.215, RWL_Y - 0.085)
     box(cell, LI, XS + 0.135, RWL_Y - 0.085, XS + 0.465, RWL_Y + 0.085)
     up_to_m3(cell, XS + 0.30, RWL_Y)
-    box(cell, NPC, XS + 0.65, low + 0.51, XS + 1.02, low + 0.88)
-    box(cell, NPC, XS + 0.115, high + 0.51, XS + 1.02, RWL_Y + 0.185)
+    box(cell, NPC, XS + 0.115, RWL_Y - 0.185, XS + 0.485, RWL_Y + 0.185)
 
     # VSS bar joining both stacks to the substrate tap
-    box(cell, LI, XS + 4.70, -0.165, XS + 4.87, high + 0.375)
+    box(cell, LI, XS + 4.99, -0.165, XS + 5.16, high + 0.375)
 
     # bitline taps: q stack to RBL, qb stack to RBLB
-    bitline_tap(cell, "rbl", low + 0.21, dummy)
+    box(cell, MET1, XS - 0.015, low + 0.05, COLUMN["rbl"] + 0.16, low + 0.37)
+    if not dummy:
+        square(cell, VIA1, COLUMN["rbl"], low + 0.21, 0.15)
+    box(cell, LI, COLUMN["rblb"] - 0.165, high + 0.045, XS + 0.23, high + 0.375)
     bitline_tap(cell, "rblb", high + 0.21, dummy)
 
-    box(cell, NSDM, CX - 0.125, 0.33, XS + 5.055, high + 0.545)
+    box(cell, NSDM, CX - 0.125, 0.33, XS + 5.345, high + 0.545)
+    box(cell, NSDM, XS - 0.125, high + 0.545, XS + 5.345, high + 0.965)
 
 
 # ---------------------------------------------------------------------------
@@ -223,13 +248,14 @@ def draw_cell(name, dummy=False):
         x += 0.50
     box(cell, LI, 0.30, -0.165, W - 0.30, 0.165)
     up_to_m2(cell, COLUMN["vss"], 0.0)
+    up_to_m2(cell, COLUMN["shield"], 0.0)
 
     # core link to the read stack gates: q low, qb high
     low, high = STACK_Y
     up_to_m1(cell, CX + 0.685, low + 0.695)
-    box(cell, MET1, CX + 0.54, low + 0.58, XS + 0.98, low + 0.81)
+    box(cell, MET1, CX + 0.54, low + 0.58, XS + 1.275, low + 0.81)
     up_to_m1(cell, CX + 1.995, high + 0.695)
-    box(cell, MET1, CX + 1.85, high + 0.58, XS + 0.98, high + 0.81)
+    box(cell, MET1, CX + 1.85, high + 0.58, XS + 1.275, high + 0.81)
 
     # wordlines on metal3
     box(cell, MET3, 0.0, WWL_Y - 0.165, CX + 2.58, WWL_Y + 0.165)
@@ -260,10 +286,12 @@ def draw_array():
                                 x_reflection=mirrored))
 
     # column wires: bitlines over the 16 rows, supplies over every row
+    # The shield is VSS through every row's tap and carries no label of its own.
     for net, x in COLUMN.items():
-        y0, y1 = (-H - 0.3, (ROWS + 1) * H + 0.3) if net in ("vdd", "vss") else (0.0, ROWS * H)
+        y0, y1 = (-H - 0.3, (ROWS + 1) * H + 0.3) if net in SUPPLIES else (0.0, ROWS * H)
         box(top, MET2, x - WIRE / 2, y0, x + WIRE / 2, y1)
-        label(top, MET2, net, x, y1 - 0.2)
+        if net != "shield":
+            label(top, MET2, net, x, y1 - 0.2)
 
     # wordline ports at the left edge
     for i in range(ROWS):
