@@ -70,6 +70,11 @@ rrlow rlow r 2k
 cin a 0 15f
 
 .ic v(a)={vdd}
+
+* The step is read at reltol 1e-4 because at the default four time steps
+* moved it over 35.4 to 36.3 mV, about 1% of numerical scatter, against 35.47
+* to 35.62 mV here.
+.options reltol=1e-4
 .tran 0.2n 80n
 
 * step from VDD
