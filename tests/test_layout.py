@@ -5,6 +5,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,11 @@ spec.loader.exec_module(layout)
 @pytest.fixture(scope="module")
 def top():
     return layout.draw_array()["fencol_array"]
+
+
+@pytest.fixture(scope="module")
+def flat(top):
+    return top.copy("fencol_array_flat").flatten()
 
 
 def schematic_ports():
@@ -47,21 +53,171 @@ def test_rows_mirrored_between_dummies(top):
         assert ref.rotation == 0 and ref.origin[0] == 0
 
 
-def test_read_stacks_alike(top):
-    row = next(ref.cell for ref in top.references if ref.cell.name == "fencol_array_row")
-    stacks = [p.bounding_box() for p in row.polygons
-              if (p.layer, p.datatype) == layout.DIFF
-              and p.bounding_box()[1][0] - p.bounding_box()[0][0] > 4.9]
-    assert len(stacks) == 2
-    (a0, a1), (b0, b1) = stacks
-    assert a0[0] == pytest.approx(b0[0]) and a1[0] == pytest.approx(b1[0])
-    assert a1[1] - a0[1] == pytest.approx(b1[1] - b0[1]) == pytest.approx(0.42)
-
-
 def test_row_pitch_matches_rails(top):
     origins = sorted(ref.origin[1] for ref in top.references)
     steps = {round(b - a, 6) for a, b in zip(origins, origins[1:])}
     assert steps == {0.0, round(2 * layout.H, 6)}
+
+
+def test_shield_between_read_bitlines(top):
+    column = layout.COLUMN
+    assert column["rblb"] < column["shield"] < column["rbl"]
+    assert "shield" not in {lab.text for lab in top.labels}
+    assert "shield" in layout.SUPPLIES
+
+
+# ---------------------------------------------------------------------------
+# Read stack drawings
+# ---------------------------------------------------------------------------
+# Each stack is cut out of the flattened array with a halo, brought back to
+# its own origin and unmirrored, and compared layer by layer with the same
+# stack of row 0. Magic writes no stress parameters, so this is the only check
+# that sees a diffusion edge or a neighbour slip.
+HALO = 0.30
+DEVICE = (layout.DIFF, layout.POLY, layout.LICON, layout.NPC)
+ENDCAP = 0.13
+
+
+def stack_extent():
+    """Stack diffusion from its origin (XS, bottom), read from the row cell."""
+    row = draw_row()
+    extents = []
+    for y in layout.STACK_Y:
+        found = [p.bounding_box() for p in row.polygons
+                 if (p.layer, p.datatype) == layout.DIFF
+                 and p.bounding_box()[0] == pytest.approx((layout.XS, y))]
+        assert len(found) == 1, f"no single stack diffusion at y = {y}"
+        (x0, y0), (x1, y1) = found[0]
+        extents.append((x1 - x0, y1 - y0))
+    assert extents[0] == pytest.approx(extents[1])
+    return extents[0]
+
+
+def draw_row():
+    return layout.draw_cell("fencol_array_row")
+
+
+def rows_of(top):
+    refs = sorted((ref for ref in top.references if ref.cell.name == "fencol_array_row"),
+                  key=lambda ref: ref.origin[1])
+    if len(refs) != layout.ROWS:
+        raise ValueError(f"{len(refs)} rows in the array, {layout.ROWS} expected")
+    return [(ref.origin[1], ref.x_reflection) for ref in refs]
+
+
+def stack_drawing(flat, row, bottom, window):
+    """Every shape of the flattened array inside window, in the stack's own frame."""
+    origin, mirrored = row
+    (x0, y0), (x1, y1) = window
+    sign = -1 if mirrored else 1
+    low, high = sorted((origin + sign * (bottom + y0), origin + sign * (bottom + y1)))
+    cut = gdstk.rectangle((layout.XS + x0, low), (layout.XS + x1, high))
+    drawing = {}
+    for layer in {(p.layer, p.datatype) for p in flat.polygons}:
+        shapes = [p for p in flat.polygons if (p.layer, p.datatype) == layer]
+        pieces = gdstk.boolean(shapes, cut, "and", layer=layer[0], datatype=layer[1])
+        for piece in pieces:
+            piece.translate(-layout.XS, -origin)
+            if mirrored:
+                piece.mirror((0, 0), (1, 0))
+            piece.translate(0, -bottom)
+        if pieces:
+            drawing[layer] = pieces
+    if layout.DIFF not in drawing:
+        raise ValueError(f"no diffusion in the stack window at {origin + sign * bottom:.3f}")
+    return drawing
+
+
+def differing_layers(a, b, layers=None):
+    names = set(a) | set(b) if layers is None else set(layers)
+    return sorted(layer for layer in names
+                  if sum(p.area() for p in gdstk.boolean(a.get(layer, []), b.get(layer, []),
+                                                         "xor", precision=1e-4)) > 1e-6)
+
+
+def stack_mismatches(top, flat):
+    """(row, stack, layers) for every stack that differs from the same stack of row 0."""
+    width, height = stack_extent()
+    window = ((-HALO, -HALO), (width + HALO, height + HALO))
+    rows = rows_of(top)
+    found = []
+    for stack, bottom in enumerate(layout.STACK_Y):
+        drawings = [stack_drawing(flat, row, bottom, window) for row in rows]
+        for index, drawing in enumerate(drawings[1:], start=1):
+            layers = differing_layers(drawings[0], drawing)
+            if layers:
+                found.append((index, stack, layers))
+    return found
+
+
+def moved(flat, layer, near, step=(0.05, 0.0)):
+    """Copy of the flattened array with the one shape on layer at near moved by step."""
+    copy = flat.copy("fencol_array_moved")
+    hits = [p for p in copy.polygons if (p.layer, p.datatype) == layer
+            and p.contain(near)]
+    assert len(hits) == 1, f"{len(hits)} shapes on {layer} at {near}"
+    hits[0].translate(*step)
+    return copy
+
+
+def global_point(top, row, stack, x, y):
+    origin, mirrored = rows_of(top)[row]
+    local = layout.STACK_Y[stack] + y
+    return (layout.XS + x, origin - local if mirrored else origin + local)
+
+
+def test_read_stacks_alike_from_row_to_row(top, flat):
+    assert stack_mismatches(top, flat) == []
+
+
+def test_stacks_of_a_row_drawn_alike(top, flat):
+    width, height = stack_extent()
+    window = ((-HALO, -ENDCAP), (width + HALO, height))
+    for row in rows_of(top):
+        low, high = (stack_drawing(flat, row, bottom, window) for bottom in layout.STACK_Y)
+        assert differing_layers(low, high, DEVICE) == []
+
+
+def test_stack_drawing_is_the_new_access_device(top, flat):
+    width, height = stack_extent()
+    drawing = stack_drawing(flat, rows_of(top)[0], layout.STACK_Y[0], ((0, 0), (width, height)))
+    channel = gdstk.boolean(drawing[layout.DIFF], drawing[layout.POLY], "and")
+    sizes = sorted((round(x1 - x0, 3), round(y1 - y0, 3))
+                   for (x0, y0), (x1, y1) in (p.bounding_box() for p in channel))
+    assert sizes == [(0.30, 0.84), (4.00, 0.42)]
+
+
+def test_moved_contact_is_caught(top, flat):
+    drain = global_point(top, 5, 0, 0.145, 0.21)
+    found = stack_mismatches(top, moved(flat, layout.LICON, drain))
+    assert found == [(5, 0, [layout.LICON])]
+
+
+def test_moved_neighbour_in_the_halo_is_caught(top, flat):
+    tap = global_point(top, 9, 1, 5.075, 0.21)
+    found = stack_mismatches(top, moved(flat, layout.VIA1, tap, (0.0, 0.02)))
+    assert found == [(9, 1, [layout.VIA1])]
+
+
+def test_moved_shape_in_the_core_is_not_a_stack(top, flat):
+    pull_down = (layout.CX + 0.685, layout.YB + 0.285)
+    assert stack_mismatches(top, moved(flat, layout.LICON, pull_down)) == []
+
+
+def test_missing_stack_diffusion_fails(top, flat):
+    copy = flat.copy("fencol_array_cut")
+    drain = global_point(top, 3, 1, 0.145, 0.21)
+    copy.remove(*[p for p in copy.polygons if (p.layer, p.datatype) == layout.DIFF
+                  and p.contain(drain)])
+    with pytest.raises(ValueError, match="no diffusion"):
+        stack_mismatches(top, copy)
+
+
+def test_array_without_rows_fails(flat):
+    with pytest.raises(ValueError):
+        stack_mismatches(gdstk.Cell("fencol_array_empty"), flat)
+    with pytest.raises(ValueError):
+        stack_mismatches(layout.draw_array()["fencol_array"], gdstk.Cell("fencol_array_empty"))
 
 
 # ---------------------------------------------------------------------------
