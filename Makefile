@@ -32,10 +32,13 @@ build/rtl/fencol_sar.vvp: rtl/fencol_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-gds: build/gds/fencol_array.gds
+gds: build/gds/fencol_array.gds build/gds/fencol_replica.gds
 
 build/gds/fencol_array.gds: layout/fencol_array.py $(VENV)/.installed
 	$(PYTHON) layout/fencol_array.py $@
+
+build/gds/fencol_replica.gds: layout/fencol_replica.py layout/fencol_array.py $(VENV)/.installed
+	$(PYTHON) layout/fencol_replica.py $@
 
 # ---------------------------------------------------------------------------
 # Main job and tests
