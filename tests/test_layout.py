@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout.py  -  Drawn array: rows, ports and the loaded cell copy
+# test_layout.py  -  Drawn array and replica, cell netlists
 # ---------------------------------------------------------------------------
 import importlib.util
 import sys
@@ -12,9 +12,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import gen_netlists  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("fencol_layout", ROOT / "layout" / "fencol_array.py")
-layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+layout = load("fencol_layout", ROOT / "layout" / "fencol_array.py")
+replica = load("fencol_replica_layout", ROOT / "layout" / "fencol_replica.py")
 
 
 @pytest.fixture(scope="module")
@@ -27,10 +35,28 @@ def flat(top):
     return top.copy("fencol_array_flat").flatten()
 
 
-def schematic_ports():
-    text = (ROOT / "spice" / "fencol_array.sp").read_text().replace("\n+", " ")
-    line = next(l for l in text.splitlines() if l.startswith(".subckt fencol_array "))
+@pytest.fixture(scope="module")
+def replica_lib():
+    return replica.draw_replica()
+
+
+def schematic_ports(name="fencol_array"):
+    text = (ROOT / "spice" / f"{name}.sp").read_text().replace("\n+", " ")
+    line = next(l for l in text.splitlines() if l.startswith(f".subckt {name} "))
     return set(line.split()[2:])
+
+
+def drawing(cell):
+    """Every polygon of a cell as layer, datatype and rounded points, in a fixed order."""
+    return sorted((p.layer, p.datatype, tuple(tuple(round(v, 4) for v in point) for point in p.points))
+                  for p in cell.polygons)
+
+
+def has_box(cell, layer, x, y):
+    return any((p.layer, p.datatype) == layer
+               and p.bounding_box()[0][0] <= x <= p.bounding_box()[1][0]
+               and p.bounding_box()[0][1] <= y <= p.bounding_box()[1][1]
+               for p in cell.polygons)
 
 
 # ---------------------------------------------------------------------------
@@ -221,6 +247,62 @@ def test_array_without_rows_fails(flat):
 
 
 # ---------------------------------------------------------------------------
+# Replica
+# ---------------------------------------------------------------------------
+def test_replica_labels_are_its_schematic_ports(replica_lib):
+    top = replica_lib["fencol_replica"]
+    labels = {(lab.text, lab.layer, lab.texttype) for lab in top.labels}
+    assert {text for text, _, _ in labels} == schematic_ports("fencol_replica")
+    assert {(layer, kind) for _, layer, kind in labels} == {(69, 5), (70, 5)}
+
+
+def test_replica_rows_are_the_array_rows(top, replica_lib):
+    array_rows = {ref.cell.name.rsplit("_", 1)[1]: ref.cell for ref in top.references}
+    replica_rows = {ref.cell.name.rsplit("_", 1)[1]: ref.cell
+                    for ref in replica_lib["fencol_replica"].references}
+    assert set(replica_rows) == set(array_rows) == {"row", "dummy"}
+    for kind in ("row", "dummy"):
+        assert drawing(replica_rows[kind]) == drawing(array_rows[kind])
+
+
+def test_replica_placed_as_the_array(top, replica_lib):
+    def places(cell):
+        return sorted((ref.origin[1], ref.x_reflection, ref.cell.name.rsplit("_", 1)[1])
+                      for ref in cell.references)
+    assert places(replica_lib["fencol_replica"]) == places(top)
+
+
+def test_replica_write_port_tied(replica_lib):
+    top = replica_lib["fencol_replica"]
+    for i in range(layout.ROWS):
+        assert has_box(top, layout.VIA2, layout.COLUMN["vdd"], replica.row_y(i, layout.WWL_Y))
+    y = layout.H
+    for x in (layout.COLUMN["wbl"], layout.COLUMN["vdd"]):
+        assert has_box(top, layout.MET2, x, y)
+    for net in ("wblb", "vss"):
+        assert has_box(top, layout.MET3, layout.COLUMN[net], y)
+        assert has_box(top, layout.VIA2, layout.COLUMN[net], y)
+
+
+def test_replica_row_heights_follow_the_mirroring():
+    assert replica.row_y(0, layout.WWL_Y) == pytest.approx(layout.WWL_Y)
+    assert replica.row_y(1, layout.WWL_Y) == pytest.approx(2 * layout.H - layout.WWL_Y)
+    assert replica.row_y(2, layout.RWL_Y) == pytest.approx(2 * layout.H + layout.RWL_Y)
+
+
+def test_replica_refuses_a_new_column_wire(tmp_path):
+    (tmp_path / "layout").mkdir()
+    source = (ROOT / "layout" / "fencol_array.py").read_text()
+    assert source.count("COLUMN = {") == 1
+    (tmp_path / "layout" / "fencol_array.py").write_text(
+        source.replace("COLUMN = {", 'COLUMN = {"spare": 0.0, '))
+    (tmp_path / "layout" / "fencol_replica.py").write_text(
+        (ROOT / "layout" / "fencol_replica.py").read_text())
+    with pytest.raises(ValueError):
+        load("fencol_replica_stale", tmp_path / "layout" / "fencol_replica.py")
+
+
+# ---------------------------------------------------------------------------
 # Cell netlists
 # ---------------------------------------------------------------------------
 def test_drawn_cell_holds_devices_only():
@@ -235,7 +317,7 @@ def test_loaded_cell_copies_every_device():
     devices = [l for l in cell if l.startswith("x")]
     assert len(devices) == 10
     assert [l for l in loaded if l.startswith("x")] == devices
-    assert "cq  q  vss 0.15f" in loaded and "cqb qb vss 0.15f" in loaded
+    assert "cq  q  vss 2.8f" in loaded and "cqb qb vss 2.4f" in loaded
     assert loaded[-1] == ".ends fencol_cell_loaded"
 
 
@@ -245,3 +327,16 @@ def test_loaded_cell_fails_without_the_cell(tmp_path, monkeypatch):
     monkeypatch.setattr(gen_netlists, "ROOT", tmp_path)
     with pytest.raises(ValueError):
         gen_netlists.loaded_cell()
+
+
+def test_replica_holds_device_cells_only():
+    body = [l for l in gen_netlists.replica() if l and l[0].lower() not in "*.+"]
+    assert len(body) == layout.ROWS + 2
+    assert all(l.startswith("x") and l.split()[-1] == "fencol_cell" for l in body)
+    dummies = [l.split() for l in body if l.startswith("xdummy_")]
+    assert len(dummies) == 2
+    for fields in dummies:
+        assert fields[1:3] == ["vss", "vss"]
+        assert not {"rbl", "rblb", "wbl", "wblb"} & set(fields[3:7])
+    cells = [l.split() for l in body if l.startswith("xcell")]
+    assert all(fields[2:9] == ["vdd", "vdd", "vss", "rbl", "rblb", "vdd", "vss"] for fields in cells)

@@ -25,6 +25,15 @@ def bus(name, count=ROWS):
     return " ".join(f"{name}{i}" for i in range(count))
 
 
+def dummy_rows():
+    lines = ["* dummy rows below row 0 and above row 15",
+             "* Wordlines are tied to VSS; the bitline contacts are left open, as drawn."]
+    for name in ("bottom", "top"):
+        nets = " ".join(f"{net}_{name}" for net in ("wbl", "wblb", "rbl", "rblb"))
+        lines.append(f"xdummy_{name} vss vss {nets} vdd vss fencol_cell")
+    return lines
+
+
 def array():
     lines = banner("fencol_array.sp", "16-row compute column, the drawn unit")
     lines.append(f".subckt fencol_array {bus('rwl')}\n+ {bus('wwl')}\n+ wbl wblb rbl rblb vdd vss")
@@ -33,32 +42,29 @@ def array():
     for i in range(ROWS):
         lines.append(f"xcell{i} rwl{i} wwl{i} wbl wblb rbl rblb vdd vss fencol_cell")
     lines.append("")
-    lines.append("* dummy rows below row 0 and above row 15")
-    lines.append("* Wordlines are tied to VSS; the bitline contacts are left open, as drawn.")
-    for name in ("bottom", "top"):
-        nets = " ".join(f"{net}_{name}" for net in ("wbl", "wblb", "rbl", "rblb"))
-        lines.append(f"xdummy_{name} vss vss {nets} vdd vss fencol_cell")
+    lines.extend(dummy_rows())
     lines.append(".ends fencol_array")
     return lines
 
 
 def loaded_cell():
-    """Copies the hand-written cell and adds its estimated q and qb wire loads."""
+    """Copies the hand-written cell and adds the drawn array's q and qb wire loads."""
     source = (ROOT / "spice" / "fencol_cell.sp").read_text().splitlines()
     starts = [i for i, line in enumerate(source) if line.startswith(".subckt fencol_cell ")]
     ends = [i for i, line in enumerate(source) if line.startswith(".ends")]
     if len(starts) != 1 or not ends or ends[-1] < starts[0]:
         raise ValueError("spice/fencol_cell.sp must hold one .subckt fencol_cell")
     start, end = starts[0], ends[-1]
-    lines = banner("fencol_cell_loaded.sp", "Bitcell with estimated q and qb wire loads")
+    lines = banner("fencol_cell_loaded.sp", "Bitcell with the drawn array's q and qb loads")
     lines.append("* Devices copied from spice/fencol_cell.sp, which the drawn array uses.")
     lines.append(source[start].replace("fencol_cell", "fencol_cell_loaded", 1))
     lines.extend(source[start + 1:end])
     lines.append("")
     lines.append("* wire loads")
-    lines.append("* q and qb: 1.5 um of metal1 inside the cell at 0.1 fF/um")
-    lines.append("cq  q  vss 0.15f")
-    lines.append("cqb qb vss 0.15f")
+    lines.append("* q and qb: all the capacitance on row 7's storage nodes in the array's")
+    lines.append("* extraction, 2.82 and 2.43 fF")
+    lines.append("cq  q  vss 2.8f")
+    lines.append("cqb qb vss 2.4f")
     lines.append(".ends fencol_cell_loaded")
     return lines
 
@@ -67,16 +73,13 @@ def replica():
     lines = banner("fencol_replica.sp", "Replica column of array cells storing ones")
     lines.append(f".subckt fencol_replica {bus('rwl')}\n+ rbl rblb vdd vss")
     lines.append("")
-    lines.append("* cells with the write port held open on a one")
+    lines.append("* cells, row 0 at the bottom")
+    lines.append("* Write wordlines and WBL are tied to VDD and WBLB to VSS, as drawn, so every")
+    lines.append("* cell holds a one.")
     for i in range(ROWS):
-        lines.append(f"xcell{i} rwl{i} vdd vdd vss rbl rblb vdd vss fencol_cell_loaded")
+        lines.append(f"xcell{i} rwl{i} vdd vdd vss rbl rblb vdd vss fencol_cell")
     lines.append("")
-    lines.append("* wire loads")
-    lines.append("* The replica stands for a drawn copy of the array. Each column wire carries")
-    lines.append("* what the extraction adds to the array's RBL over its schematic at tt")
-    lines.append("* (bitline_capacitance), which makes C_B equal to C_A.")
-    for net in ("rbl", "rblb"):
-        lines.append(f"c{net} {net} vss 14.0f")
+    lines.extend(dummy_rows())
     lines.append(".ends fencol_replica")
     return lines
 
