@@ -26,10 +26,12 @@ box, square, label = array.box, array.square, array.label
 
 PORTS = ("rbl", "rblb", "vdd", "vss")
 TIED = {"wbl": "vdd", "wblb": "vss"}
+SHIELDS = ("shield",)
+KNOWN = set(PORTS) | set(TIED) | set(SHIELDS)
 
 # A column wire that the array gains must be given its place here too.
-if set(COLUMN) != set(PORTS) | set(TIED):
-    raise ValueError(f"column wires {sorted(COLUMN)} are not the replica's {sorted(set(PORTS) | set(TIED))}")
+if set(COLUMN) != KNOWN or not set(SHIELDS) <= set(array.SUPPLIES):
+    raise ValueError(f"column wires {sorted(COLUMN)} are not the replica's {sorted(KNOWN)}")
 
 
 def row_y(i, y):
@@ -83,7 +85,7 @@ def draw_replica():
 
     # column wires as in the array; only the read bitlines and supplies are ports
     for net, x in COLUMN.items():
-        y0, y1 = (-H - 0.3, (ROWS + 1) * H + 0.3) if net in ("vdd", "vss") else (0.0, ROWS * H)
+        y0, y1 = (-H - 0.3, (ROWS + 1) * H + 0.3) if net in array.SUPPLIES else (0.0, ROWS * H)
         box(top, MET2, x - WIRE / 2, y0, x + WIRE / 2, y1)
         if net in PORTS:
             label(top, MET2, net, x, y1 - 0.2)
