@@ -20,7 +20,7 @@ def figures(text):
 def test_stuck_trip_sets_err(tmp_path):
     for folder in COPIED:
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    for built in ("rtl/fencol_sar.vvp", "gds/fencol_array.gds"):
+    for built in ("rtl/fencol_sar.vvp", "gds/fencol_array.gds", "gds/fencol_replica.gds"):
         (tmp_path / "build" / built).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "build" / built, tmp_path / "build" / built)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True)

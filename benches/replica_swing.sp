@@ -1,0 +1,72 @@
+FENCOL replica swing, the drawn replica pulsed once at full scale
+* ---------------------------------------------------------------------------
+* replica_swing.sp  -  Full-scale swing of R on the extracted replica
+* ---------------------------------------------------------------------------
+.include spice/fencol_inbuf.sp
+.include spice/fencol_rowdrv.sp
+.include spice/fencol_pulse.sp
+.include spice/fencol_precharge.sp
+.include spice/fencol_cdac.sp
+
+* supply and control sources
+* Controls come from sources through 1 kohm and an input buffer, 150 ps edges.
+vdd vdd 0 {vdd}
+vpre  pre_s  0 pwl(0 0 55n 0 55.15n {vdd})
+veval eval_s 0 pwl(0 0 60n 0 60.15n {vdd} 70n {vdd} 70.15n 0)
+vrf   rfsh_s 0 pwl(0 0 42n 0 42.15n {vdd} 50n {vdd} 50.15n 0)
+vlow  low_s  0 0
+
+rpre  pre_s  pre_r  1k
+reval eval_s eval_r 1k
+rrf   rfsh_s rfsh_r 1k
+rlow  low_s  low_r  1k
+xbpre  pre_r  pre_b vdd 0 fencol_inbuf
+xbeval eval_r eval  vdd 0 fencol_inbuf
+xbrf   rfsh_r rfsh  vdd 0 fencol_inbuf
+xblow  low_r  low   vdd 0 fencol_inbuf
+
+* pulse generator and row drivers
+* Every replica row is pulsed through RWL_R. The array's wordlines are idle,
+* with their inputs and the write enable low.
+xpulse eval pre_b rfsh pulse ref trip vdd 0 fencol_pulse
+xrow0  pulse ref low low low rwl0  rwlr0  wwl0  vdd 0 fencol_rowdrv
+xrow1  pulse ref low low low rwl1  rwlr1  wwl1  vdd 0 fencol_rowdrv
+xrow2  pulse ref low low low rwl2  rwlr2  wwl2  vdd 0 fencol_rowdrv
+xrow3  pulse ref low low low rwl3  rwlr3  wwl3  vdd 0 fencol_rowdrv
+xrow4  pulse ref low low low rwl4  rwlr4  wwl4  vdd 0 fencol_rowdrv
+xrow5  pulse ref low low low rwl5  rwlr5  wwl5  vdd 0 fencol_rowdrv
+xrow6  pulse ref low low low rwl6  rwlr6  wwl6  vdd 0 fencol_rowdrv
+xrow7  pulse ref low low low rwl7  rwlr7  wwl7  vdd 0 fencol_rowdrv
+xrow8  pulse ref low low low rwl8  rwlr8  wwl8  vdd 0 fencol_rowdrv
+xrow9  pulse ref low low low rwl9  rwlr9  wwl9  vdd 0 fencol_rowdrv
+xrow10 pulse ref low low low rwl10 rwlr10 wwl10 vdd 0 fencol_rowdrv
+xrow11 pulse ref low low low rwl11 rwlr11 wwl11 vdd 0 fencol_rowdrv
+xrow12 pulse ref low low low rwl12 rwlr12 wwl12 vdd 0 fencol_rowdrv
+xrow13 pulse ref low low low rwl13 rwlr13 wwl13 vdd 0 fencol_rowdrv
+xrow14 pulse ref low low low rwl14 rwlr14 wwl14 vdd 0 fencol_rowdrv
+xrow15 pulse ref low low low rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
+
+* drawn replica with its precharge and the DAC sampling R
+xreplica rwlr0 rwlr1 rwlr2 rwlr3 rwlr4 rwlr5 rwlr6 rwlr7 rwlr8 rwlr9 rwlr10 rwlr11 rwlr12 rwlr13 rwlr14 rwlr15
++ r b vdd 0 fencol_replica
+xpre pre_b low a b r rblb wbl wblb vdd 0 fencol_precharge
+xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
+
+* The trip chain that ends the pulse is timed to a few ps only with a tighter
+* reltol, as in bitline_step.
+.options reltol=1e-4
+.tran 0.2n 75n
+.save v(r) v(b) v(pulse)
+
+* swing of R after the pulse
+* R is read once the DAC's plates have settled to it, as they are sampled. At
+* the wordline's fall the bitline still runs about 0.14 V ahead of the plates
+* at tt.
+.meas tran r_end     find v(r) at=74n
+.meas tran b_before  find v(b) at=59n
+.meas tran b_end     find v(b) at=74n
+.meas tran swing_mv  param='(vdd-r_end)*1000'
+.meas tran b_loss_mv param='(b_before-b_end)*1000'
+.meas tran pulse_width trig v(pulse) val='vdd/2' rise=1 targ v(pulse) val='vdd/2' fall=1
+.meas tran pulse_ns  param='pulse_width*1e9'
+.end
