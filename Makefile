@@ -132,6 +132,7 @@ tables: setup
 
 png: gds
 	klayout -zz -r doc/render_array.py -rd gds=build/gds/fencol_array.gds -rd png=doc/fencol_array.png
+	klayout -zz -r doc/render_array.py -rd gds=build/gds/fencol_replica.gds -rd png=doc/fencol_replica.png
 
 # Draws the datasheet's plots from the run folders that make test leaves.
 plots: setup

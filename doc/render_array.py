@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# render_array.py  -  PNG of the lower rows of the drawn array
+# render_array.py  -  PNG of the lower rows of a drawn column
 # ---------------------------------------------------------------------------
 # Run with: klayout -zz -r doc/render_array.py -rd gds=build/gds/fencol_array.gds -rd png=doc/fencol_array.png
+# The replica is drawn from the same rows and takes the same window.
 import os
 
 import pya
@@ -9,8 +10,8 @@ import pya
 PROPS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # dummy row and rows 0 to 3, um
-WINDOW = pya.DBox(-0.2, -3.9, 10.6, 14.9)
-WIDTH, HEIGHT = 345, 600
+WINDOW = pya.DBox(-0.2, -3.9, 10.9, 14.9)
+WIDTH, HEIGHT = 355, 600
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
