@@ -37,10 +37,10 @@ ir      0 r dc 0 ac 0
 * ===========================================================================
 xarray low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
-+ wbl wblb a rblb vdd 0 fencol_array
++ wbl wblb a 0 vdd 0 fencol_array
 xreplica low low low low low low low low low low low low low low low low
 + r b vdd 0 fencol_replica
-xprecharge pre_b wdata a b r rblb wbl wblb vdd 0 fencol_precharge
+xprecharge pre_b wdata a b r wbl wblb vdd 0 fencol_precharge
 xcdac samp low low low low low low low low low low low low a b r vdd 0 fencol_cdac
 xcomparator b a clk dec vdd 0 fencol_comparator
 cwa a 0 8f

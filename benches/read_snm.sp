@@ -32,8 +32,8 @@ r4rblb rbl_s  rblb4  {rsource}
 * complement, so one off write access device of every cell sees a grounded
 * bitline. Both data values are traced because each one loads the other
 * storage node. Precharge is held on to keep A, B and R from floating in DC.
-xdrv0 pre_b wdata0 a0 b0 r0 rblbx0 wbl0 wblb0 vdd 0 fencol_precharge
-xdrv1 pre_b wdata1 a1 b1 r1 rblbx1 wbl1 wblb1 vdd 0 fencol_precharge
+xdrv0 pre_b wdata0 a0 b0 r0 wbl0 wblb0 vdd 0 fencol_precharge
+xdrv1 pre_b wdata1 a1 b1 r1 wbl1 wblb1 vdd 0 fencol_precharge
 
 * ---------------------------------------------------------------------------
 * Cells

@@ -36,8 +36,8 @@ r8rbl  rbl_s  rbl8   {rsource}
 r8rblb rbl_s  rblb8  {rsource}
 
 * write drivers, WBL at WDATA and WBLB at its complement
-xdrv0 pre_b wdata0 a0 b0 r0 rblbx0 wbl0 wblb0 vdd 0 fencol_precharge
-xdrv1 pre_b wdata1 a1 b1 r1 rblbx1 wbl1 wblb1 vdd 0 fencol_precharge
+xdrv0 pre_b wdata0 a0 b0 r0 wbl0 wblb0 vdd 0 fencol_precharge
+xdrv1 pre_b wdata1 a1 b1 r1 wbl1 wblb1 vdd 0 fencol_precharge
 
 * Each loop is closed across two instances because the cell's own loop
 * cannot be opened without editing it. Unity buffers in series with the noise

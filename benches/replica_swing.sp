@@ -49,7 +49,7 @@ xrow15 pulse ref low low low rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 * drawn replica with its precharge and the DAC sampling R
 xreplica rwlr0 rwlr1 rwlr2 rwlr3 rwlr4 rwlr5 rwlr6 rwlr7 rwlr8 rwlr9 rwlr10 rwlr11 rwlr12 rwlr13 rwlr14 rwlr15
 + r b vdd 0 fencol_replica
-xpre pre_b low a b r rblb wbl wblb vdd 0 fencol_precharge
+xpre pre_b low a b r wbl wblb vdd 0 fencol_precharge
 xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 
 * The trip chain that ends the pulse is timed to a few ps only with a tighter

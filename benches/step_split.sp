@@ -100,8 +100,8 @@ xrow15 pulse ref in15 vdd wen rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 * column with its precharge and bitline load
 xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ wbl wblb a rblb vdd 0 fencol_array
-xpre pre_b wdata a b r rblb wbl wblb vdd 0 fencol_precharge
++ wbl wblb a 0 vdd 0 fencol_array
+xpre pre_b wdata a b r wbl wblb vdd 0 fencol_precharge
 * DAC and comparator input load on A
 * The DAC samples as in an operation, with R held where a full-scale pulse
 * leaves it, so its off share switches leak into A as they do in the column.

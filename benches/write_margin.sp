@@ -30,10 +30,10 @@ r4rblb rbl_s  rblb4  {rsource}
 * The forced node of each instance pushes current into its own write
 * bitline through the open access device. A driver of its own keeps that
 * current off the bitline of the half that is traced.
-xdrv1 pre_b wdata0 a1 b1 r1 rblbx1 wbl1 wblb1 vdd 0 fencol_precharge
-xdrv2 pre_b wdata0 a2 b2 r2 rblbx2 wbl2 wblb2 vdd 0 fencol_precharge
-xdrv3 pre_b wdata1 a3 b3 r3 rblbx3 wbl3 wblb3 vdd 0 fencol_precharge
-xdrv4 pre_b wdata1 a4 b4 r4 rblbx4 wbl4 wblb4 vdd 0 fencol_precharge
+xdrv1 pre_b wdata0 a1 b1 r1 wbl1 wblb1 vdd 0 fencol_precharge
+xdrv2 pre_b wdata0 a2 b2 r2 wbl2 wblb2 vdd 0 fencol_precharge
+xdrv3 pre_b wdata1 a3 b3 r3 wbl3 wblb3 vdd 0 fencol_precharge
+xdrv4 pre_b wdata1 a4 b4 r4 wbl4 wblb4 vdd 0 fencol_precharge
 
 * ---------------------------------------------------------------------------
 * Cells

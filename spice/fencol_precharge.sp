@@ -1,23 +1,19 @@
 * ---------------------------------------------------------------------------
 * fencol_precharge.sp  -  Bitline precharge, loads and write driver
 * ---------------------------------------------------------------------------
-.subckt fencol_precharge pre_b wdata a b r rblb wbl wblb vdd vss
+.subckt fencol_precharge pre_b wdata a b r wbl wblb vdd vss
 
 * precharge to VDD
 xpa    a    pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.65 V back on 0.8 pF in under 3 ns at ss_cold
 xpb    b    pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr    r    pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The array's RBLB is never read and runs beside RBL with 7 fF of coupling in
-* the drawn array. It is held at VDD rather than precharged, because a
-* floating RBLB falls to ground under the stored zeros' stacks and lifts A
-* by about half a count.
-xprblb rblb vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 stacks drop it by under 0.1 V
 
 * bitline loads
-* A and B get the same MIM, so C_A = C_B by construction; about 0.72 pF each
-* plus 0.08 pF of cells, switches and wire.
-xca a vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
-xcb b vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
+* B carries the replica's sixteen RBLB stacks and its wire, 7.3 fF more than
+* the array puts on A at tt, so A's MIM is 0.10 um wider on each side. That
+* holds C_A to within 0.15% of C_B at tt, ss_cold and ff_hot.
+xca a vss sky130_fd_pr__cap_mim_m3_1 w=18.90 l=18.90 $ C_A 798.5 fF at tt with the extracted array
+xcb b vss sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80 $ C_B 798.2 fF at tt with the extracted replica
 * balance capacitor
 * C_R is 32 u together with the reference capacitors and about 105 fF of
 * junctions and wire on R that do not follow the MIM corner. The balance MIM is
