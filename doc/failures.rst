@@ -523,3 +523,17 @@ the deck's row sees other loads and pulse timing than the column's rows. The
 step and its droop now come from A in a short core deck at counts 1 and 16,
 and ``model_corners`` converts every count exactly at all five corners
 (``signoff sim signoff/fencol.toml model_corners`` at 62d6e8d).
+
+22. Sixteen-row step bench storing zeros in most samples
+========================================================
+
+``signoff sim tools/stack_split.toml step_split --corner tt --samples 10`` on
+the extracted array (at 95e3085) gave no step on any row in 9 of its 10
+samples. A scratch copy of sample 1 showed A still at VDD after each row's
+pulse. The bench wrote all sixteen rows in one write cycle, and with sixteen
+cells on the write bitlines the write driver left WBL at 0.08 V and WBLB at
+0.70 V with WDATA high, so the cells stored zeros or kept their start-up
+state. The column only ever writes one row at a time. The bench now writes
+the rows one at a time, 3 ns each, before the first evaluation. Scratch
+copies of the new write phase stored a one in all sixteen cells at tt (seeds
+1 and 2) and with ss models at 1.62 V and -40 C (seeds 1 and 5).
