@@ -535,5 +535,8 @@ cells on the write bitlines the write driver left WBL at 0.08 V and WBLB at
 0.70 V with WDATA high, so the cells stored zeros or kept their start-up
 state. The column only ever writes one row at a time. The bench now writes
 the rows one at a time, 3 ns each, before the first evaluation. Scratch
-copies of the new write phase stored a one in all sixteen cells at tt (seeds
-1 and 2) and with ss models at 1.62 V and -40 C (seeds 1 and 5).
+copies of the new write phase, on the array's extraction for tt, stored a one
+in all sixteen cells at tt (seeds 1 and 2) and with the ss models and high
+resistance and capacitance at 1.62 V and -40 C (seeds 1 and 5). The same
+``signoff sim`` run at beefc6f then measured a step on every row of all 10
+samples.
