@@ -164,3 +164,11 @@ def test_rates_known_answer():
 def test_rates_refuse_empty():
     with pytest.raises(MeasureError):
         model_sweep.rates([])
+
+
+def test_seed_follows_the_corner():
+    assert model_sweep.seed_of("tt") == model_sweep.SEED
+    assert model_sweep.seed_of("fs_hot") == model_sweep.SEED + 4
+    assert model_sweep.seed_of("ss_cold") != model_sweep.seed_of("ff_hot")
+    with pytest.raises(MeasureError):
+        model_sweep.seed_of("typical")

@@ -158,12 +158,19 @@ def corner_inputs(corner, folder):
     return found[0].read_text(), total, own, offset_sigma, times
 
 
-def sweep(corner, index, draws, folder, image):
+def seed_of(corner):
+    if corner not in CORNERS:
+        raise MeasureError(f"unknown corner {corner}")
+    return SEED + CORNERS.index(corner)
+
+
+def sweep(corner, draws, folder, image):
     base, total, own, offset_sigma, times = corner_inputs(corner, folder)
     common = common_spread(total, own)
 
     started = time.monotonic()
-    generator = random.Random(SEED + index)
+    # The seed follows the corner, so a corner run on its own draws the same.
+    generator = random.Random(seed_of(corner))
     parameters = folder / "draw_params.txt"
     errors = []
     for number in range(draws):
@@ -188,18 +195,18 @@ def main():
     rows = []
     try:
         image = blocks.compile_model(out)
-        for index, corner in enumerate(options.corners.split(",")):
+        for corner in options.corners.split(","):
             if corner not in CORNERS:
                 raise MeasureError(f"unknown corner {corner}")
             folder = out / corner
             folder.mkdir(exist_ok=True)
             (total, own, common, offset_sigma), (one, two, any_off), errors, times = sweep(
-                corner, index, options.draws, folder, image)
+                corner, options.draws, folder, image)
             with open(folder / "errors.csv", "w") as table:
                 table.write("draw," + ",".join(f"count_{n}" for n in range(ROWS + 1)) + "\n")
                 for number, draw_errors in enumerate(errors):
                     table.write(f"{number}," + ",".join(map(str, draw_errors)) + "\n")
-            rows.append((corner, total, own, common, offset_sigma * 1e3, SEED + index, one, two, any_off, times))
+            rows.append((corner, total, own, common, offset_sigma * 1e3, seed_of(corner), one, two, any_off, times))
             print(f"{corner}: step sigma/mean {total:.4f} (own {own:.4f}, common {common:.4f}), "
                   f"offset sigma {offset_sigma * 1e3:.3f} mV, codes off by 1 or more {one:.2e}, "
                   f"by 2 or more {two:.2e}, draws with a code off {any_off:.2e}; wall time "
