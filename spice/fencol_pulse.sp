@@ -4,26 +4,26 @@
 .subckt fencol_pulse eval pre_b rfsh pulse ref trip vdd vss
 
 * timing wordline, same stage as a row driver
-xwn1 twl_b pulse wn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
-xwn2 wn1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
+xwn1 twl_b pulse wn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1260 pd=2.26 ps=1.14 $ as xrn1 of a row driver, so T starts as the rows do
+xwn2 wn1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1260 as=0.2436 pd=1.14 ps=2.26 $ as xrn2
 xwp1 twl_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwn3 twl twl_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four access gates on twl, a row driver's load doubled
-xwp3 twl twl_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwn3 twl twl_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four 0.84/0.30 access gates, about 10 fF, with a read wordline's edge
+xwp3 twl twl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice xwn3, as in the row drivers
 
 * timing bitline stacks, the cell's read stack with its storage gate high
-xa1 t twl m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xa1 t twl m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.1260 pd=2.26 ps=1.14 $ the cell's access device, so T follows the array's stacks over corners
 xs1 m1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xa2 t twl m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xa2 t twl m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.1260 pd=2.26 ps=1.14 $ as xa1
 xs2 m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xa3 t twl m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xa3 t twl m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.1260 pd=2.26 ps=1.14 $ as xa1
 xs3 m3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
-xa4 t twl m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0630 pd=1.42 ps=0.72
+xa4 t twl m4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2436 as=0.1260 pd=2.26 ps=1.14 $ as xa1
 xs4 m4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.0630 as=0.1218 pd=0.72 ps=1.42
 
 * timing bitline load and precharge
-* Four stacks on about C_R/7.5 make T fall 1.9 times faster than R, so T reaches
-* the trip when R has fallen about 0.55 V.
-xct t vss sky130_fd_pr__cap_mim_m3_1 w=6.10 l=6.10
+* Four stacks on about C_R/7.7 make T fall 1.9 times faster than R, so T reaches
+* the trip when R has fallen about 0.5 V at tt.
+xct t vss sky130_fd_pr__cap_mim_m3_1 w=5.96 l=5.96 $ centres the swing of R between fs_hot and sf_cold
 xtpre t pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trip inverter near VDD/2
@@ -58,7 +58,7 @@ xpn1 pulse_b eval pn1 vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.15 
 xpn2 pn1 held vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.15 as=0.29 pd=1.30 ps=2.58
 xpp1 pulse_b eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpp2 pulse_b held vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpn3 pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of 33 wordline stages plus 150 um of wire, about 100 fF
+xpn3 pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 33 wordline stages and 150 um of wire, about 140 fF, and its fall ends every row's pulse
 xpp3 pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * refresh delay chain, three slow inverters, about 0.6 ns at tt
