@@ -26,8 +26,8 @@ width and temperature without trimming. A timing bitline with its own read
 stacks ends the pulse, and a StrongARM latch makes the five decisions.
 
 The analog core ``fencol_core`` is written in SPICE, one block a file, with
-the 16-row array drawn (``layout/fencol_array.py``) and simulated from its
-extraction. The sequencer and SAR logic ``fencol_sar`` is SystemVerilog.
+the 16-row array and the replica drawn (``layout/fencol_array.py``,
+``layout/fencol_replica.py``) and simulated from their extractions. The sequencer and SAR logic ``fencol_sar`` is SystemVerilog.
 ``fencol_column`` is a real-number model of the core at the level that the
 logic sees.
 
@@ -52,12 +52,15 @@ The blocks and the signals between them are shown below.
         | DEC                                         v
         +------------------------------ StrongARM comparator (inp = B, inn = A)
 
-The drawn array is 10.40 x 67.37 um (700.65 um2) with sixteen rows of
-10.40 x 3.70 um and a dummy row at each end. The figure below shows its
-bottom rows (``make png``).
+The drawn array and the drawn replica are each 10.70 x 67.37 um (720.86 um2)
+with sixteen rows of 10.70 x 3.70 um and a dummy row at each end. The figures
+below show the bottom rows of each (``make png``).
 
 .. image:: fencol_array.png
-   :width: 60%
+   :width: 45%
+
+.. image:: fencol_replica.png
+   :width: 45%
 
 3. Pins
 =======
@@ -120,8 +123,9 @@ valid 90.4 ns after the edge that accepts ``start`` at every corner.
    * - 1 to 2
      - Precharge
      - A, B, R, T and the plates go to VDD. In cycle 1 a refresh pulse opens
-       every read wordline while the bitlines are held, so no stack's inner
-       node charges later from a floating bitline.
+       every read wordline while the bitlines are held, so no inner node of a
+       stack on A, B, R or T charges later from a floating bitline. The
+       array's RBLB stacks sit on VSS and read nothing.
    * - 3
      - Evaluate
      - The read pulse opens RWL[i] for each high IN[i] and every replica

@@ -10,10 +10,12 @@ FENCOL design review table
 ========
 
 The plan was broken by reviewers who had only the specification and the plan.
-Three rounds are kept here: the review of the original plan (R), a second
-review of the plan by reading (C), and a review of the plan as changed for
-the write strobe, the refresh one-shot, the DAC control, the comparator clock
-and the input buffers (N). Figures quoted as "tt" come from ``signoff sim``
+The rounds kept here are the review of the original plan (R), a second
+review of the plan by reading (C), a review of the plan as changed for the
+write strobe, the refresh one-shot, the DAC control, the comparator clock and
+the input buffers (N), the review of the drawn array and corner work (F), the
+review of the landed column (D and L), the review of the plan for the drawn
+replica (P), and the review of the plan with the array's RBLB tied to VSS (T). Figures quoted as "tt" come from ``signoff sim``
 runs on the schematic at the typical corner unless stated otherwise.
 
 2. Findings of the first review
@@ -337,3 +339,176 @@ closed as listed below.
        measured step and offset spreads.
      - ``model_corners`` at every corner in CI; every count exact at the
        five corners in ``signoff sim`` at 62d6e8d.
+
+7. Findings of the review of the landed column
+==============================================
+
+A review of the column as it stood with the drawn array extracted found that
+mismatch, not the corners, limited it. The findings that bear on the read
+stack, the column wires and the replica are closed as listed below. D2's
+refresh and pattern parts, D3 and D4 belong to the energy and comparator work
+and stay open there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - D1
+     - The minimum access device (0.42/0.15), a source follower over the long
+       device in triode, carried 2.7% of the 2.9% step spread at tt and 4.8%
+       of 5.0% at ss_cold. The model sweep put a code off in 14 to 33% of
+       draws.
+     - serious
+     - Both read stacks of the cell and the four timing-bitline stacks use a
+       0.84/0.30 access device. The row driver's pulse-input device and the
+       wordline inverters were resized for the larger gate load.
+     - ``array_step_spread`` at every corner (``signoff run
+       signoff/fencol_array.toml``); ``tools/stack_split.toml``;
+       ``make column-mismatch``; ``make model-sweep``.
+   * - D2
+     - Holding the array's RBLB at VDD drew the stored zeros' stack current
+       in every pulse and refresh.
+     - serious
+     - The RBLB stacks stay drawn and the core ties the array's RBLB to VSS.
+       The precharge block lost its RBLB holder. An all-zero template with
+       every input high fell from 9.84 to 8.61 pJ at tt.
+     - Scratch copies of ``pulse_trip`` with an all-zero template, RBLB held
+       and tied, at tt (section 9).
+   * - D5
+     - ``array_step`` ran at the default tolerance, about 1% of numerical
+       scatter inside a locked spread.
+     - moderate
+     - ``array_step`` runs at reltol 1e-4.
+     - ``array_step``.
+   * - L1
+     - RBL ran 0.20 um from RBLB over the whole column, with 7.0 fF of
+       coupling, which a drawn replica would put between R and B.
+     - serious
+     - RBL runs on metal2 over the read stacks and a VSS shield on metal2
+       runs between RBLB and RBL in the array and the replica.
+     - LVS and extraction of both blocks; ``dac_levels`` at every corner
+       with both extracted.
+   * - L2
+     - The replica's estimated loads were stale, and the storage nodes were
+       loaded with 0.15 fF against 2.8 and 2.4 fF extracted.
+     - moderate
+     - The replica is drawn from the array's rows and extracted. The loaded
+       cell takes 2.8 fF on q and 2.4 fF on qb. A's load MIM is 0.10 um
+       wider than B's, so that C_A (798.5 fF) meets C_B (798.2 fF) at tt.
+     - ``make estimates`` (``bitline_capacitance``); ``tests/test_layout.py``.
+   * - L3
+     - No check saw a matching slip in the drawing.
+     - moderate
+     - Every read stack is one drawing in one orientation. The layout test
+       cuts each stack out of the flattened array with a 0.30 um halo and
+       compares every layer with the same stack of row 0, and the two stacks
+       of each row with each other.
+     - ``tests/test_layout.py``, with a moved contact, a moved via in the
+       halo and a missing diffusion as cases that must be caught.
+
+8. Findings of the review of the plan for the drawn replica
+===========================================================
+
+The plan for the drawn replica, comparator and DAC was read by a fresh
+reviewer. The findings that bear on the replica are closed as listed below.
+P4 and P5 belong to the energy and comparator work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - P1
+     - Once the replica is simulated from its extraction, a fault patched
+       into the loaded cell reaches nothing that is simulated.
+     - serious
+     - ``replica_short_stack`` is a drawing slip. It shortens both long
+       devices of every replica row to 3.50 um in the layout script and
+       describes that stale cell in the replica's schematic, so LVS still
+       matches, and it is built with ``make gds``.
+     - ``signoff run signoff/fencol.toml`` faults (``first_threshold``).
+   * - P2
+     - The replica's schematic was built from the loaded cell, whose ideal
+       capacitors fail LVS, and the model's block decks included it
+       directly.
+     - serious
+     - The replica's schematic is generated from the device-only cell with
+       its two dummy rows and is the LVS reference. The model's block decks
+       list the drawn replica, and a test fails any model deck, model
+       script or command bench that includes a drawn block's schematic.
+     - LVS of ``fencol_replica``; ``tests/test_drawn_includes.py``;
+       ``model_agreement``.
+   * - P3
+     - The new rows and extractions would take CI to about 39 minutes, with
+       every configuration started without a share of cores.
+     - serious
+     - The replica's mismatch row runs at tt and fs_hot, its largest spread
+       at five corners. ``make signoff`` gives each configuration its own
+       ``-j`` share when the machine has four cores or more.
+     - CI's measured wall and CPU time in the README.
+
+9. Findings of the review of the tied RBLB
+==========================================
+
+The plan with the array's RBLB tied to VSS was given to a fresh reviewer
+with the specification alone. The reviewer ran its own schematic decks with
+assumed driver and wire sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - T1
+     - With its drain at VSS the array's RBLB access device is inverted
+       whenever RWL is high, so an array row loads RWL with about 45% more
+       gate than a replica row loads RWL_R. In a 64-column bank at ss_cold
+       the far column's array stack gives 0.42% less charge than its
+       replica stack, and the loss depends on the other columns' data.
+     - moderate
+     - In the single column the loss is a gain error that the balance
+       capacitor centres. ``array_step`` at tt, ss_cold and ff_hot gave a
+       step 0.46%, 0.56% and 0.27% smaller with RBLB tied than held, a
+       spread of 0.04 count at count 16 around the centred gain. The bank
+       must carry it in its yield sweep and measure it on its slice.
+     - Scratch copies of ``array_step`` without mismatch; ``dac_levels``
+       at every corner.
+   * - T2
+     - All zeros with every input high is no longer the costliest pattern.
+       All ones at count 16 recharges A by sixteen steps.
+     - moderate
+     - Measured at tt with the old row drivers: an all-one template with
+       every input high, the first operation after the write, took 9.58 pJ
+       and an all-zero template 8.61 pJ. With the resized drivers the
+       all-one operation takes 10.25 pJ, above the 10 pJ of the energy row,
+       and stands in ``signoff/pending``. Putting the costliest pattern in
+       the column bench and cutting its energy are the energy work's.
+     - ``dac_levels`` and ``pulse_trip`` operation 0, a scratch
+       ``pulse_trip`` with the all-zero template, at tt.
+   * - T3
+     - The bank's wordline load, edge and energy figures assume equal RWL
+       and RWL_R loads.
+     - minor
+     - Left to the bank's plan, which must state the two loads apart.
+     - Not built (bank).
+   * - T4
+     - The refresh no longer charges the internal node of the array's RBLB
+       stacks, which it leaves at about 0.3 V below VSS.
+     - minor
+     - The datasheet limits the refresh statement to the stacks on A, B, R
+       and T.
+     - Read in the datasheet.
+

@@ -540,3 +540,30 @@ in all sixteen cells at tt (seeds 1 and 2) and with the ss models and high
 resistance and capacitance at 1.62 V and -40 C (seeds 1 and 5). The same
 ``signoff sim`` run at beefc6f then measured a step on every row of all 10
 samples.
+
+23. Held RBLB of the array costs 1.2 pJ in the stored-zero operation
+====================================================================
+
+After the read stacks were resized for matching (0.84/0.30 access device),
+a scratch copy of ``pulse_trip`` with an all-zero template and every input
+high took 9.84 pJ at tt, with both the array and the replica extracted. Of
+that, 1.36 pJ flowed through the pfet that held the array's RBLB at VDD
+(item 18), because every stored zero's RBLB stack conducts in the refresh
+and in the pulse. The shield between RBLB and RBL removed the coupling that
+had made the holder necessary. The array's RBLB is now tied to VSS in the
+core and the holder is gone, so those stacks conduct nothing. The same
+operation took 8.61 pJ. With the tie, an array row loads its wordline with
+more gate than a replica row, because the RBLB access device is inverted.
+Scratch copies of ``array_step`` without mismatch gave a step 0.46% (tt),
+0.56% (ss_cold) and 0.27% (ff_hot) smaller than with RBLB held, a gain
+error that the balance capacitor centres.
+
+24. C_B above C_A once the replica was extracted
+================================================
+
+``signoff sim tools/estimates.toml bitline_capacitance`` with both blocks
+extracted gave C_A = 790.9 fF and C_B = 798.2 fF at tt, because B carries
+the replica's sixteen RBLB stacks and its wire. A and B had the same load
+MIM, on the claim that their other loads were equal. A's MIM is now 0.10 um
+wider on each side, which gave C_A = 798.5, 892.2 and 710.6 fF against
+C_B = 798.2, 891.0 and 711.1 fF at tt, ss_cold and ff_hot.

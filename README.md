@@ -53,7 +53,7 @@ are from its routed netlist (run F1 of the datasheet).
 | Read pulse width | 1.36 | 1.89 | 3.12 | ns |
 | Full-scale swing of R | 388 | 512 | 599 | mV |
 | One-row step on the drawn array, mean of 30 | 26.0 | 34.0 | 40.6 | mV |
-| Drawn array (16 rows and two dummy rows) | | 10.40 x 67.37 | | um |
+| Drawn array or replica (16 rows and two dummy rows) | | 10.70 x 67.37 | | um |
 | SAR logic energy per operation, routed, tt Liberty | | 22.8 | | pJ |
 | SAR logic area, 342 cells | | 3550 | | um2 |
 
@@ -115,27 +115,45 @@ what is still open, and CI prints it.
 
 The unit array `fencol_array` is drawn by `layout/fencol_array.py` (gdstk),
 and `make gds` writes `build/gds/fencol_array.gds`. Each row is a
-10.40 x 3.70 um cell, with the storage core and its write port on the left,
+10.70 x 3.70 um cell, with the storage core and its write port on the left,
 the column wires on metal2, and the two read stacks on the right, one above
-the other. Rows alternate in y, so each VSS rail with its substrate tap and
-each VDD rail with its well tap is shared by two rows. Every read stack is the
-same drawing in the same orientation, with its bitline contact on the left.
-A dummy row below row 0 and another above row 15 give the outer rows the same
-neighbours as the inner ones. Their wordlines are tied to VSS and their
-bitline contacts are left open, and they appear in the LVS reference as two
-more cells. Wordlines run on metal3 and are labelled at the left edge.
-Bitlines and supplies are labelled on metal2 at the top edge, so row 0 is the
-row farthest from the bitline taps, and `array_step` pulses that row.
+the other. Each stack is a 0.84/0.30 access device at the bitline and a
+0.42/4.00 device gated by the storage node. Rows alternate in y, so each VSS
+rail with its substrate tap and each VDD rail with its well tap is shared by
+two rows. Every read stack is the same drawing in the same orientation, with
+its bitline contact on the left, and `tests/test_layout.py` compares every
+stack's shapes within a 0.30 um halo against row 0. A dummy row below row 0
+and another above row 15 give the outer rows the same neighbours as the inner
+ones. Their wordlines are tied to VSS and their bitline contacts are left
+open, and they appear in the LVS reference as two more cells. Wordlines run
+on metal3 and are labelled at the left edge. Bitlines and supplies are
+labelled on metal2 at the top edge, so row 0 is the row farthest from the
+bitline taps, and `array_step` pulses that row.
 
-`signoff/fencol_array.toml` holds the array to zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, an LVS match (180 devices) and the
-locked `array_step_spread` row. The extraction puts 16.1 fF of wire on RBL
-and 7.0 fF of coupling between RBL and RBLB, which is why the array's RBLB is
-held at VDD rather than left floating (`doc/failures.rst`, item 18). The
-replica column stays schematic, and its two column wires carry 14.0 fF each,
-so that C_B equals the extracted C_A (788.5 fF at tt, `make estimates`).
+RBL runs on metal2 over the read stacks, and a VSS shield on metal2 runs
+between RBLB and RBL. In the extraction RBL carries 12.3 fF of wire, of which
+0.29 fF is to RBLB (7.0 fF before the shield). The array's RBLB stacks read
+nothing and stay drawn so that every RBL stack keeps the same surroundings, and
+the core ties the array's RBLB to VSS.
 
-![Bottom of the drawn column: dummy row and rows 0 to 3](doc/fencol_array.png)
+The replica `fencol_replica` is drawn by `layout/fencol_replica.py` from the
+array's own row and dummy cells, in the same places, with the write port tied
+to store a one: each write wordline is strapped to VDD, WBL joins VDD and WBLB
+joins VSS. Its RBL is R and its RBLB is B. In the extraction B carries
+19.6 fF of wire and R 12.9 fF, and A's load MIM is 0.10 um wider than B's so
+that C_A (798.5 fF) meets C_B (798.2 fF) at tt (`make estimates`, both
+blocks extracted).
+
+`signoff/fencol_array.toml` and `signoff/fencol_replica.toml` hold each
+block to zero DRC errors in the kit's KLayout deck and in Magic's full rules
+and to an LVS match (180 devices each). The array's configuration holds the
+locked `array_step_spread` row, and the replica's a row on the spread of R's
+swing. Every bench of `signoff/fencol.toml` that holds the array or the
+replica simulates their extractions.
+
+![Bottom of the drawn array: dummy row and rows 0 to 3](doc/fencol_array.png)
+
+![Bottom of the drawn replica, with the write port tied](doc/fencol_replica.png)
 
 ## 5. Datasheet
 
@@ -162,7 +180,7 @@ do all set-up:
 | Command | Action |
 |---|---|
 | `make column` | Draws the array and runs the whole column at tt (write, readback, every count) |
-| `make test` | Runs the pytest suite, prints `signoff/pending` and runs `signoff run` on `signoff/fencol.toml` and `signoff/fencol_array.toml` at the same time |
+| `make test` | Runs the pytest suite, prints `signoff/pending` and runs `signoff run` on `signoff/fencol.toml`, `signoff/fencol_array.toml` and `signoff/fencol_replica.toml` at the same time, each with its own share of the cores |
 
 The targets below run outside CI and leave their tables under `build/`.
 
@@ -174,7 +192,7 @@ The targets below run outside CI and leave their tables under `build/`.
 | `make crossings` | Shortest benches at the four crossings of the ranges |
 | `make estimates CORNER=tt` | Comparator noise, bitline capacitances and share-switch figures |
 | `make flow` | The SAR logic through the stock OpenROAD flow, then its power over one operation |
-| `make gds`, `make png`, `make plots` | Draws the array, renders `doc/fencol_array.png`, draws the datasheet's plots |
+| `make gds`, `make png`, `make plots` | Draws the array and the replica, renders `doc/fencol_array.png` and `doc/fencol_replica.png`, draws the datasheet's plots |
 | `make netlists`, `make tables` | Regenerates the array, replica, core and bench netlists, and the gm/ID and delay tables |
 
 CI (`.ci/run`) installs make and python3-venv where they are missing and runs
@@ -210,6 +228,7 @@ The table below lists the parts of the tree.
 |---|---|
 | `spice/` | One subcircuit a file, hand-written except the array, replica, loaded cell and core |
 | `layout/fencol_array.py` | gdstk script of the drawn array |
+| `layout/fencol_replica.py` | gdstk script of the drawn replica, from the array's rows |
 | `rtl/fencol_sar.sv` | Sequencer, SAR logic, write port and clock gates |
 | `model/fencol_column.sv` | Real-number model of the analog core |
 | `tb/` | Self-checking logic testbench and reset test |
