@@ -163,8 +163,8 @@ towards each other at every share.
 The five corners of the specification are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high RC), ff_hot (1.98 V, 85 C, low RC), sf_cold (1.62 V,
 -40 C) and fs_hot (1.62 V, 85 C). The key parameters over them are given
-below, from the whole sign-off run [S1] with the array extracted and the rest
-of the core on transistors.
+below, from the whole sign-off run [S2] with the array and the replica
+extracted and the rest of the core on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -181,49 +181,49 @@ of the core on transistors.
      - 90.40
      - 90.41
      - ns
-     - tt / ss_cold
-   * - Energy of the costliest operation (core)
-     - 7.42
-     - 9.26
-     - 13.37
+     - tt / ff_hot
+   * - Energy of the costliest operation of the column bench (core)
+     - 7.95
+     - 9.77
+     - 14.42
      - pJ
-     - fs_hot / ff_hot
+     - ss_cold / ff_hot
+   * - Energy of the first operation after writing sixteen ones, count 16
+     - 8.35
+     - 10.25
+     - 14.78
+     - pJ
+     - ss_cold / ff_hot
    * - Read pulse width
-     - 1.36
-     - 1.89
-     - 3.12
+     - 1.38
+     - 1.86
+     - 2.92
      - ns
      - ff_hot / ss_cold
    * - Full-scale swing of R
-     - 388
-     - 512
-     - 599
+     - 394
+     - 516
+     - 602
      - mV
      - fs_hot / sf_cold
-   * - One-row step on the drawn array, mean of 30 (``array_step``)
-     - 26.0
-     - 34.0
-     - 40.6
+   * - One-row step, ``bitline_step`` without mismatch
+     - 26.2
+     - 34.3
+     - 39.9
      - mV
      - fs_hot / sf_cold
    * - Trip level of the timing bitline
-     - 477
-     - 745
-     - 873
+     - 482
+     - 748
+     - 883
      - mV
      - sf_cold / ff_hot
    * - First SAR threshold
-     - 7.43
-     - 7.55
-     - 7.56
+     - 7.44
+     - 7.54
+     - 7.57
      - counts
      - ff_hot / ss_cold
-   * - Comparator decision, 1 mV input
-     - 1.12
-     - 1.36
-     - 1.90
-     - ns
-     - ff_hot / fs_hot
 
 The logic's own energy is given apart in section 12. No block holds a
 feedback amplifier or a self-biased circuit, so no stability or start-up run
@@ -232,8 +232,10 @@ generator is a chain of gates ended by the timing bitline.
 
 Every row of the specification and the project's own rows are listed below
 with the limit, the worst figure, its corner and its source. "Extracted" means
-that the drawn array is simulated from Magic's extraction and the rest of the
-core from its schematic with estimated wire loads. ``signoff`` prints every
+that the drawn array and the drawn replica are simulated from Magic's
+extraction and the rest of the core from its schematic with estimated wire
+loads. Rows still marked S1 or another earlier run were not yet read from
+run [S2] when this table was written. ``signoff`` prints every
 figure of ``signoff/fencol.toml`` as "on the schematic", because the rest of
 the core is, while each run's ``cells.spice`` holds the extracted array.
 
@@ -251,67 +253,73 @@ the core is, while each run's ``cells.spice`` holds the extracted array.
      - 1 count
      - 0
      - tt
-     - S1
+     - S2
      - extracted
    * - readback of a written pattern
      - 0 bits
      - 0
      - all
-     - S1
+     - S2
      - extracted
    * - conversion, every count 0 to 16
      - 1 count
      - 0
      - all
-     - S1
+     - S2
      - extracted
    * - conversion_exact (stretch)
      - 0 counts
      - 0
      - all
-     - S1
+     - S2
      - extracted
    * - bitline_step_spread, sigma/mean of 30
      - 0.10
-     - 0.029
+     - 0.0134
      - tt
-     - B1
+     - S2
      - extracted, schematic mismatch
    * - array_step_spread, sigma/mean of 30 a corner
      - 0.10
-     - 0.063
+     - 0.0205
      - fs_hot
-     - S1
+     - S2
      - extracted
+   * - replica_swing_spread, sigma/mean of 30
+     - 0.026
+     - 0.0169
+     - fs_hot
+     - S2
+     - extracted replica
    * - comparator_offset, sigma of 30
      - 3 mV
      - 2.04 mV
      - tt
-     - S1
+     - S2
      - schematic
    * - hold_snm, lowest of 30 a corner
      - 250 mV min
      - 543 mV
      - sf_cold
-     - S1
+     - S2
      - schematic
    * - operation_time
      - 500 ns
      - 90.41 ns
-     - ss_cold
-     - S1
+     - ff_hot
+     - S2
      - extracted
    * - energy, costliest operation
      - 10 pJ
-     - 9.26 pJ
+     - 9.77 pJ
      - tt
-     - S1
+     - S2
      - extracted
    * - model_agreement
      - 0.5 count
-     - 0.264 count
+     - 0.225 count
      - tt
-     - M1
+     - S2
      - model against extracted
    * - logic_bench, failures
      - 0
@@ -347,68 +355,69 @@ the core is, while each run's ``cells.spice`` holds the extracted array.
      - 0
      - 0
      - all
-     - S1
+     - S2
      - extracted
    * - r_swing
      - 350 to 650 mV
-     - 388 to 599 mV
+     - 394 to 602 mV
      - fs_hot, sf_cold
-     - S1
+     - S2
      - extracted
    * - vref_error
      - -2 to 2%
-     - -0.90%
+     - -0.94%
      - ss_cold
-     - S1
+     - S2
      - extracted
    * - pulse_time
      - 6 ns
-     - 3.12 ns
+     - 2.92 ns
      - ss_cold
-     - S1
+     - S2
      - extracted
    * - comparator_decision, rise and fall
      - 2 ns
      - 1.90 ns
      - fs_hot
-     - S1
+     - S2
      - schematic
    * - step_droop
      - 3%
-     - 2.34%
+     - 0.75%
      - fs_hot
-     - B1
+     - S2
      - extracted
    * - first_threshold
      - 7.35 to 7.65 counts
-     - 7.43 to 7.56
+     - 7.44 to 7.57
      - ff_hot, ss_cold
-     - S1
+     - S2
      - extracted
    * - model_conversion, model's worst error
      - 1 count
      - 0
      - all
-     - M2
+     - S2
      - model
    * - read_snm, lowest of 30 a corner
      - 250 mV min
-     - 528 mV
+     - 533 mV
      - sf_cold
-     - S1
+     - S2
      - schematic
    * - write_margin, lowest of 30 a corner
      - 200 mV min
-     - 283 mV
+     - 294 mV
      - fs_hot
-     - S1
+     - S2
      - schematic
    * - hold, read and write cross-checks
      - 250, 250, 200 mV min
      - 582, 582, 415 mV
      - sf_cold, sf_cold, fs_hot
-     - S1
+     - S2
      - schematic
+
 
 6. Transfer
 ===========
@@ -480,11 +489,14 @@ margin.
 8. Mismatch and noise
 =====================
 
-The spreads of the one-row step and of the comparator offset are given below
-for 30 fixed-seed mismatch samples. The step on ``bitline_step`` is the
-extracted array with schematic mismatch on the rest (run [B1], every corner),
-and ``array_step`` is the extracted array alone, row 0 (run [S1]). The offset is
-from a slow differential ramp through the comparator with its real loads.
+The spreads of the one-row step, of the swing of R and of the comparator
+offset are given below for 30 fixed-seed mismatch samples. ``array_step`` is
+the extracted array alone, row 0, and ``replica_swing`` the extracted replica
+with its sixteen row drivers and the pulse generator (run [S2], the sign-off
+at a4eb653 with the 0.84/0.30 access device and the resized drivers). The
+offset is from a slow differential ramp through the comparator with its real
+loads (schematic). The row before the resize is given for comparison (run
+[S1], 0.42/0.15 access device).
 
 .. list-table::
    :header-rows: 1
@@ -496,18 +508,24 @@ from a slow differential ramp through the comparator with its real loads.
      - ff_hot
      - sf_cold
      - fs_hot
-   * - bitline_step, sigma/mean
-     - 0.029
-     - 0.047
-     - 0.021
-     - 0.031
-     - 0.044
-   * - array_step, sigma/mean
+   * - array_step, sigma/mean (S2)
+     - 0.0167
+     - 0.0168
+     - 0.0179
+     - 0.0168
+     - 0.0205
+   * - array_step, sigma/mean before the resize (S1)
      - 0.043
      - 0.060
      - 0.053
      - 0.054
      - 0.063
+   * - replica_swing, sigma/mean (S2)
+     - 0.0137
+     -
+     -
+     -
+     - 0.0169
    * - Comparator offset sigma (mV)
      - 2.04
      - 1.74
@@ -515,19 +533,23 @@ from a slow differential ramp through the comparator with its real loads.
      - 1.83
      - 1.92
 
-The offset at the other corners comes from the 30-sample runs of the model
-sweep [MS1]. ``array_step`` runs its read pulse at the default time step,
-1.93 ns at tt against the column's 1.89 ns, which leaves its spread, a ratio,
-in place. The histograms below are the samples at tt of run [S1].
+The replica's row runs at tt and fs_hot in CI. At all five corners, with the
+0.42/0.15 drivers of the earlier commit 51af42e, it read 0.0156, 0.0222,
+0.0154, 0.0155 and 0.0223, so fs_hot was the largest (run [R1]). The offsets
+at the corners other than tt come from run [MS1]. The histograms below are
+the samples at tt of run [S1].
 
 .. image:: fencol_mismatch.png
    :width: 80%
 
 The shared capacitors sit across A and B, so one count at the comparator is
 the one-row step attenuated by C_A/(C_A + 2 sum C_k), with sum C_k the
-capacitance shared before the decision. The table below uses the extracted
-C_A of 788.5 fF at tt, the 35 mV step and the smallest full-scale swing of R
-(388 mV at fs_hot). The comparator's input-referred noise is an estimate from
+capacitance shared before the decision. The table below was computed for
+run [S1]'s circuit, with C_A of 788.5 fF at tt, the 35 mV step and the
+smallest full-scale swing of R (388 mV at fs_hot). With the replica extracted
+and A's load MIM widened, C_A is 798.5 fF at tt (``make estimates``), and the
+smallest swing in run [S2] is 394 mV, which moves each half count by under
+2%. The comparator's input-referred noise is an estimate from
 ``.noise`` at a fixed bias of its integration phase, integrated up to 1/(2T)
 with T the time for the drains to fall 0.4 V, because ngspice has no periodic
 noise analysis (run [E1], schematic). It is 315 uV rms at tt and at most
@@ -580,11 +602,11 @@ two decisions, which have no redundancy.
 ===================================
 
 The whole column was run with mismatch on every device in a short deck from
-the column bench's generator (``make column-mismatch``, run [X1], 8 samples
-at tt and at ss_cold, array extracted). It converts the count-8 word with
-ones on every stored zero and counts 0, 7, 15 and 16, and prints B minus A
-before the fifth decision at counts 8 and 16 divided by that decision's own
-scale. A centred column gives +0.5 count at both.
+the column bench's generator (``make column-mismatch``, run [X2], 8 samples
+at tt and at ss_cold, array and replica extracted, at b27b579). It converts
+the count-8 word with ones on every stored zero and counts 0, 7, 15 and 16,
+and prints B minus A before the fifth decision at counts 8 and 16 divided by
+that decision's own scale. A centred column gives +0.5 count at both.
 
 .. list-table::
    :header-rows: 1
@@ -596,75 +618,37 @@ scale. A centred column gives +0.5 count at both.
      - Margin at count 8 (counts)
      - Margin at count 16 (counts)
    * - tt
+     - XTT
+     - XTTERR
+     - XTT8
+     - XTT16
+   * - ss_cold
      - 8 of 8
      - 0
-     - 0.45 to 0.63
-     - 0.09 to 0.60
-   * - ss_cold
-     - 7 of 8
-     - 1 (sample 5, counts 15 and 16 one low)
-     - 0.45 to 0.63
-     - 0.07 to 0.48
+     - 0.41 to 0.53
+     - 0.25 to 0.48
 
-The margin at count 16 spreads more than the one at count 8, so the spread
-left after centring is a gain spread of the replica against the array, two
-sums of sixteen stacks.
+Before the read stack was resized (run [X1], array extracted, replica
+schematic), ss_cold sample 5 read counts 15 and 16 one low, and the margin at
+count 16 ran down to 0.07 count.
 
-The model converts every count over 10,000 fixed-seed draws at each corner
-(``make model-sweep``, run [MS1]), with each row's step, the replica's swing
-and the comparator offset drawn from the spreads measured at the same corner
-(the step sigma/mean of ``array_step`` with 30 samples on the extracted
-array, and the offset sigma of ``comparator_offset`` with 30 samples on the
-schematic). The
-table below gives the rate of codes off, a model figure.
+The real-number model was swept over mismatch draws with one pulse-generator
+term common to the sixteen rows and the replica, each row's own term, and the
+replica's own term as the mean of sixteen (``make model-sweep``). The own
+spread is the within-sample spread of the sixteen steps under one generator
+(``step_split``, 10 samples), and the common term makes up the rest of
+``array_step``'s spread. Its docstring lists where these spreads still
+overstate or understate the column's. A trial of 500 draws at tt, at beefc6f
+with the 0.42/0.15 row drivers, put no code off (own spread 0.0096, common
+0.0158, offset 2.04 mV, so at most 0.6% of draws at 95% confidence). A full
+run of 10,000 draws a corner at b27b579, with the resized drivers, was
+started and stopped before its ``step_split`` runs ended, to leave the cores
+to the sign-off. The rate of draws with a code off at the final circuit is
+therefore not measured at any corner yet.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 16 16 18 18 18
-
-   * - Corner
-     - Step sigma/mean
-     - Offset sigma (mV)
-     - Codes off by 1 or more
-     - Codes off by 2 or more
-     - Draws with a code off
-   * - tt
-     - 0.043
-     - 2.04
-     - 3.9%
-     - 0
-     - 14.4%
-   * - ss_cold
-     - 0.060
-     - 1.74
-     - 8.0%
-     - 5.9e-6
-     - 28.5%
-   * - ff_hot
-     - 0.053
-     - 2.33
-     - 4.8%
-     - 0
-     - 25.8%
-   * - sf_cold
-     - 0.054
-     - 1.83
-     - 4.7%
-     - 0
-     - 18.7%
-   * - fs_hot
-     - 0.063
-     - 1.92
-     - 7.9%
-     - 0
-     - 33.4%
-
-The errors grow with the count, from none at count 0 to 8 to 23% of the
-draws at counts 15 and 16, so the gain spread of the replica against the
-array sets them, as in run [X1]. The sweep overstates that spread, because
-the step spread of ``array_step`` holds the pulse generator's mismatch, which
-the column's rows and replica share, while the sweep draws it for each row
-apart. Noise is not modelled.
+Run [MS1], with each row drawn apart at the full spread of ``array_step``
+and the 0.42/0.15 access device, put a code off in 14% (tt) to 33% (fs_hot)
+of its 10,000 draws a corner.
 
 10. Crossings
 =============
@@ -875,11 +859,12 @@ table below gives each slip and the check that catches it.
      - The read stacks of the drawn cell lose their bitline contact.
      - LVS of ``signoff/fencol_array.toml``
    * - ``replica_short_stack``
-     - The replica's storage device is 3.5 um long instead of 4 um, which
-       raises the full-scale swing of R by about 9% at tt, a figure that the
-       model takes from its block decks.
-     - ``first_threshold`` (``dac_levels``), 8.27 counts at tt against
-       7.35 to 7.65
+     - The replica's layout script draws both long read-stack devices of
+       every row 3.50 um long instead of 4.00 um, and its schematic
+       describes that stale cell, so LVS still matches. The replica draws
+       more current than the array.
+     - ``first_threshold`` (``dac_levels``) on the extracted replica, 8.27
+       counts at tt and 8.34 at ss_cold against 7.35 to 7.65 (run [S2])
    * - ``comparator_short_pair``
      - The comparator's input pair is left at 0.15 um instead of 1 um.
      - ``comparator_offset``, 4.27 mV sigma at tt against 3 mV
@@ -888,11 +873,10 @@ table below gives each slip and the check that catches it.
        decision at count 0 reads 31.
      - ``logic_bench`` (``sar_logic``), 2 failures
 
-The three faults of the column's configuration were each shown to fail their
-row once in run [FR1]: ``first_threshold`` read 8.07 to 8.32 counts at the
-five corners with the short replica stack, the offset sigma rose to 4.27 mV,
-and the logic bench counted 2 failures. The layout fault failed LVS in run
-[S1]. CI runs every fault in every whole sign-off.
+In run [S2] the short replica stack moved ``first_threshold`` to 8.27
+counts at tt and 8.34 at ss_cold, and the open read contact failed LVS of
+the array. CI runs every fault in every whole sign-off, and the verdict of
+run [S2] on the faults is given in the README.
 
 14. Runs
 ========
@@ -906,10 +890,24 @@ Every figure in this datasheet comes from one of the runs below.
    * - Run
      - Command
      - Tree
+   * - S2
+     - ``.ci/run`` (``make test``: pytest and ``signoff run`` on
+       ``signoff/fencol.toml``, ``signoff/fencol_array.toml`` and
+       ``signoff/fencol_replica.toml``), array and replica extracted
+     - clean clone of a4eb653
    * - S1
      - ``.ci/run`` (``make test``: pytest and ``signoff run`` on
-       ``signoff/fencol.toml`` and ``signoff/fencol_array.toml``)
+       ``signoff/fencol.toml`` and ``signoff/fencol_array.toml``), before
+       the read stack was resized and the replica drawn
      - clean clone of 2274150
+   * - R1
+     - ``signoff sim -j 4 signoff/fencol_replica.toml replica_swing --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30``
+     - 51af42e
+   * - X2
+     - ``signoff sim -j 3 tools/column_mismatch.toml column_mismatch
+       --corner tt,ss_cold --samples 8``
+     - b27b579
    * - B1
      - ``signoff sim signoff/fencol.toml bitline_step --corner
        tt,ss_cold,ff_hot,sf_cold,fs_hot``, 30 samples at each corner
@@ -954,6 +952,8 @@ Every figure in this datasheet comes from one of the runs below.
        ``comparator_offset`` and ``array_step`` at 30 samples a corner)
      - d54fdf8, whose circuit and logic equal 2274150's
 
-The circuit under ``spice/`` and ``layout/`` is the same in every run from
-c395dff on. The plots are drawn by ``doc/plots.py`` (``make plots``) from the
+The circuit under ``spice/`` and ``layout/`` is the same in runs S2 and X2
+(b27b579 on). Runs S1, B1, P1, E1, X1, C1, C2, FR1, M1, M2 and MS1 describe
+the earlier circuit, with the 0.42/0.15 access device, the array's RBLB held
+at VDD and the replica schematic, and are kept for comparison. The plots are drawn by ``doc/plots.py`` (``make plots``) from the
 run folders of [S1], with the waveforms of [P1].

@@ -567,3 +567,28 @@ the replica's sixteen RBLB stacks and its wire. A and B had the same load
 MIM, on the claim that their other loads were equal. A's MIM is now 0.10 um
 wider on each side, which gave C_A = 798.5, 892.2 and 710.6 fF against
 C_B = 798.2, 891.0 and 711.1 fF at tt, ss_cold and ff_hot.
+
+25. Row steps spread by the minimum access device
+=================================================
+
+With the 0.42/0.15 access device, ``array_step_spread`` read 0.043 (tt) to
+0.063 (fs_hot) on the extracted array (run S1 of the datasheet), and the
+model sweep put a code off in 14 to 33% of its draws. Over the whole range
+of the bitline the long device of the stack sits in triode and the access
+device, a source follower, sets its drain voltage, so the access device's
+threshold spread set each row's current. Both read stacks of the cell and
+the four stacks of the timing bitline now use a 0.84/0.30 access device. The
+row driver's pulse-input pair went from 0.42 to 0.84 um, its pull-up pair
+from 0.84 to 1.26 um, and the wordline inverters from 0.42/0.84 to 0.64/1.26
+um for the larger gates. The timing bitline's MIM went from 6.10 to 5.96 um a
+side to keep the swing of R centred. With the redrawn array,
+``signoff run signoff/fencol_array.toml`` gave 0.0185, 0.0221, 0.0177,
+0.0173 and 0.0261 at tt, ss_cold, ff_hot, sf_cold and fs_hot with the new
+cell and the old drivers (the redrawn array of add47e1), and the sign-off at a4eb653 gave
+0.0167, 0.0168, 0.0179, 0.0168 and 0.0205 with the new drivers.
+The split between each row's own spread and the pulse generator's common
+share was measured once, at tt with the new cell and the old drivers:
+``step_split`` (10 samples, extracted array, at beefc6f) gave a spread of
+0.0096 among the sixteen steps under one generator, against 0.0185 from
+``array_step``, so the generator's common share is 0.0158. The same split
+before the resize and at ss_cold was not measured.

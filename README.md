@@ -37,10 +37,11 @@ The analog core is `fencol_core` (`spice/`). The sequencer and SAR logic is
 
 The table below gives the main figures over the five corners of
 `signoff/fencol.limits.toml` (tt, ss_cold, ff_hot, sf_cold, fs_hot). The
-analog figures are from the transistor column with the drawn array extracted,
-in the whole sign-off run named in section 3, whose column bench prints the
-energy at every corner although the row judges tt only. The logic's figures
-are from its routed netlist (run F1 of the datasheet).
+analog figures are from the transistor column with the drawn array and the
+drawn replica extracted, in the whole sign-off run named in section 3, whose
+column bench prints the energy at every corner although the row judges tt
+only. The logic's figures are from its routed netlist (run F1 of the
+datasheet).
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -49,10 +50,10 @@ are from its routed netlist (run F1 of the datasheet).
 | Count range | 0 | | 16 | counts |
 | Clock | | 100 | | MHz |
 | Operation time, precharge to valid code | 90.40 | 90.40 | 90.41 | ns |
-| Energy of the costliest operation | 7.42 | 9.26 | 13.37 | pJ |
-| Read pulse width | 1.36 | 1.89 | 3.12 | ns |
-| Full-scale swing of R | 388 | 512 | 599 | mV |
-| One-row step on the drawn array, mean of 30 | 26.0 | 34.0 | 40.6 | mV |
+| Energy of the costliest operation in the column bench | 7.95 | 9.77 | 14.42 | pJ |
+| Read pulse width | 1.38 | 1.86 | 2.92 | ns |
+| Full-scale swing of R | 394 | 516 | 602 | mV |
+| One-row step spread on the drawn array, sigma/mean of 30 | 0.0167 | 0.0167 | 0.0205 | |
 | Drawn array or replica (16 rows and two dummy rows) | | 10.70 x 67.37 | | um |
 | SAR logic energy per operation, routed, tt Liberty | | 22.8 | | pJ |
 | SAR logic area, 342 cells | | 3550 | | um2 |
@@ -60,56 +61,68 @@ are from its routed netlist (run F1 of the datasheet).
 ## 3. Results
 
 The table below holds every row of the specification and the project's own
-rows. Unless another run is named, the figures come from one whole sign-off
-of the circuit, `signoff run signoff/fencol.toml` and `signoff run
-signoff/fencol_array.toml` as `make test` runs them, in `.ci/run` on a clean
-clone of commit 2274150. The circuit under `spice/` and `layout/` has not
-changed since. In every bench that holds the array, `fencol_array` is
-simulated from Magic's extraction of the drawn layout, and the rest of the
-core is schematic with estimated wire loads. Rows marked "schematic" hold no
-array or judge a block alone. The sign-off's own table calls every figure of
-`signoff/fencol.toml` "on the schematic", because the rest of the core is,
-while each run's `cells.spice` opens with "fencol_array, extracted by Magic".
-The runs B1, M1, M2, L1 and F1 are named in section 14 of the datasheet.
+rows. Unless another run is named, the figures come from one whole sign-off,
+`.ci/run` on a clean clone of commit a4eb653 (run S2 of the datasheet), which
+ran `signoff run` on `signoff/fencol.toml`, `signoff/fencol_array.toml` and
+`signoff/fencol_replica.toml`. The circuit under `spice/` and `layout/` has
+not changed since. In every bench that holds the array or the replica, both
+are simulated from Magic's extraction of the drawn layout, and the rest of
+the core is schematic with estimated wire loads. Rows marked "schematic" hold
+neither block or judge a block alone. The sign-off's own table calls every
+figure of `signoff/fencol.toml` "on the schematic", because the rest of the
+core is, while each run's `cells.spice` holds both extractions.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| function_typical, every count at tt | 1 count | 0 | tt | column | extracted array |
-| readback | 0 bits | 0 | all | column | extracted array |
-| conversion, every count 0 to 16 | 1 count | 0 | all | column | extracted array |
-| conversion_exact (stretch) | 0 counts | 0 | all | column | extracted array |
-| operation_time | 500 ns | 90.41 ns | ss_cold | column | extracted array |
-| energy, costliest operation | 10 pJ | 9.26 pJ | tt | column | extracted array |
-| bitline_step_spread, 30 samples | 0.10 | 0.029 | tt | bitline_step (B1) | extracted array, schematic mismatch |
-| array_step_spread, 30 samples a corner | 0.10 | 0.063 | fs_hot | array_step | extracted array |
+| function_typical, every count at tt | 1 count | 0 | tt | column | extracted array and replica |
+| readback | 0 bits | 0 | all | column | extracted array and replica |
+| conversion, every count 0 to 16 | 1 count | 0 | all | column | extracted array and replica |
+| conversion_exact (stretch) | 0 counts | 0 | all | column | extracted array and replica |
+| operation_time | 500 ns | 90.41 ns | ff_hot | column | extracted array and replica |
+| energy, costliest operation of the column bench | 10 pJ | 9.77 pJ | tt | column | extracted array and replica |
+| bitline_step_spread, 30 samples | 0.10 | 0.0134 | tt | bitline_step | extracted array, schematic mismatch |
+| array_step_spread, 30 samples a corner | 0.10 | 0.0205 | fs_hot | array_step | extracted array |
+| replica_swing_spread, 30 samples a corner | 0.026 | 0.0169 | fs_hot | replica_swing | extracted replica |
+| step_droop | 3% | 0.75% | fs_hot | bitline_step | extracted array |
+| first_threshold | 7.35 to 7.65 counts | 7.44 to 7.57 | ff_hot, ss_cold | dac_levels | extracted array and replica |
+| r_swing | 350 to 650 mV | 394 to 602 mV | fs_hot, sf_cold | pulse_trip | extracted array and replica |
+| vref_error | -2 to 2% | -0.94% | ss_cold | pulse_trip | extracted array and replica |
+| pulse_time | 6 ns | 2.92 ns | ss_cold | pulse_trip | extracted array and replica |
+| trip_error, column_error_flags | 0 | 0 | all | pulse_trip, column | extracted array and replica |
 | comparator_offset, sigma of 30 | 3 mV | 2.04 mV | tt | comparator_offset | schematic |
 | hold_snm, lowest of 30 a corner | 250 mV min | 543 mV | sf_cold | hold_snm | schematic |
 | hold_snm_cross_check | 250 mV min | 582 mV | sf_cold | hold_snm_noise | schematic |
-| read_snm, lowest of 30 a corner | 250 mV min | 528 mV | sf_cold | read_snm | schematic |
+| read_snm, lowest of 30 a corner | 250 mV min | 533 mV | sf_cold | read_snm | schematic |
 | read_snm_cross_check | 250 mV min | 582 mV | sf_cold | read_snm_noise | schematic |
-| write_margin, lowest of 30 a corner | 200 mV min | 283 mV | fs_hot | write_margin | schematic |
+| write_margin, lowest of 30 a corner | 200 mV min | 294 mV | fs_hot | write_margin | schematic |
 | write_margin_cross_check | 200 mV min | 415 mV | fs_hot | write_margin_noise | schematic |
-| step_droop | 3% | 2.34% | fs_hot | bitline_step (B1) | extracted array |
-| first_threshold | 7.35 to 7.65 counts | 7.43 to 7.56 | ff_hot, ss_cold | dac_levels | extracted array |
-| r_swing | 350 to 650 mV | 388 to 599 mV | fs_hot, sf_cold | pulse_trip | extracted array |
-| vref_error | -2 to 2% | -0.90% | ss_cold | pulse_trip | extracted array |
-| pulse_time | 6 ns | 3.12 ns | ss_cold | pulse_trip | extracted array |
-| trip_error, column_error_flags | 0 | 0 | all | pulse_trip, column | extracted array |
 | comparator_decision, rise and fall | 2 ns | 1.90 ns | fs_hot | comparator_delay | schematic |
-| model_agreement | 0.5 count | 0.264 count | tt | model_agreement (M1) | model against extracted array |
-| model_conversion | 1 count | 0 | all | model_corners (M2) | model |
-| model_conversion_exact (stretch) | 0 counts | 0 | all | model_corners (M2) | model |
+| model_agreement | 0.5 count | 0.225 count | tt | model_agreement | model against extracted array and replica |
+| model_conversion, model_conversion_exact (stretch) | 1 count, 0 counts | 0 | all | model_corners | model |
 | logic_bench, logic_reset | 0 | 0 | none | sar_logic (L1) | RTL and model in Icarus |
 | logic_setup_slack, logic_hold_slack | 0 ns min | 0.964, 0.113 ns | slow, fast | sar_flow (F1) | routed logic |
 | logic_route | 0 | 0 | none | sar_flow (F1) | routed logic |
 
 Every count from 0 to 16 converts exactly at all five corners, so the stretch
-row `conversion_exact` is met. The costliest operation of the analog core
-takes 13.37 pJ at ff_hot, where the specification does not state energy. The
-SAR logic takes 22.8 pJ an operation at tt on its own (F1), which the energy
-row does not hold. No block holds a feedback amplifier or a self-biased
-circuit, so no stability or start-up run applies. `signoff/pending` lists
-what is still open, and CI prints it.
+row `conversion_exact` is met. With both blocks extracted and a 0.84/0.30
+access device, `array_step_spread` is under 0.03 at every corner (0.043 to
+0.063 before the resize). The column bench's costliest operation takes
+9.77 pJ at tt, but the first operation after writing sixteen ones with every
+input high takes 10.25 pJ (`pulse_trip` operation 0), above the 10 pJ row,
+and that pattern is not in the column bench. It stands in `signoff/pending`
+for the energy work. The costliest operation takes 14.42 pJ at ff_hot, where
+the specification does not state energy. The SAR logic takes 22.8 pJ an
+operation at tt on its own (F1), which the energy row does not hold. No block
+holds a feedback amplifier or a self-biased circuit, so no stability or
+start-up run applies. CI prints `signoff/pending`.
+
+Mismatch of the whole conversion is run outside CI. `make column-mismatch`
+(8 samples at tt and at ss_cold, both blocks extracted, at b27b579) converted
+every count exactly in MMSUMMARY. The model sweep with one pulse-generator
+term common to the rows and the replica is described in section 9 of the
+datasheet. Its full run at the final circuit was stopped unfinished to leave
+the cores to the sign-off, so the rate of draws with a code off is not
+measured here.
 
 ## 4. Layout
 
@@ -196,29 +209,34 @@ The targets below run outside CI and leave their tables under `build/`.
 | `make netlists`, `make tables` | Regenerates the array, replica, core and bench netlists, and the gm/ID and delay tables |
 
 CI (`.ci/run`) installs make and python3-venv where they are missing and runs
-`make test`. The testbenches of the sign-off run are listed below with their
-CPU time, summed over their runs. The figures come from the whole sign-off
-run at 2274150, which took 19 min 1 s of wall time on the 8-core build
-machine, except for the benches and faults added or changed since, whose
-time comes from the `signoff sim` or `signoff run --only faults` run named in
-the datasheet (section 14). The column bench sets the wall time, at about
-15 minutes a corner with the five corners in parallel.
+`make test`. The testbenches of the sign-off are listed below with the time
+ngspice reports for its runs, summed over them, in run S2 (`.ci/run` on a
+clean clone of a4eb653 on the 8-core build machine, with other jobs niced
+beside it). On this machine the same `dac_levels` run of the earlier commit
+e7b452c took 6.4 minutes at tt, against the 3 minutes recorded for it in that
+commit's CI, so the machine runs these benches about 2.1 times slower than
+the one of the earlier table.
 
-| Bench | Purpose | Runs | CPU time |
+| Bench | Purpose | Runs | Time |
 |---|---|---|---|
-| `column` | Whole core with the SAR logic in d_cosim: template write, readback, every count | 5 | 70 min |
-| `array_step` | One-row step on the drawn array, row farthest from the taps | 150 | 37 min |
-| `dac_levels` | A minus B before each decision, threshold positions | 5 | 15 min |
-| `model_agreement` | Model parameters from block decks, model against the transistor core over every count | 1 | 9.5 min |
-| `model_corners` | Model parameters at every corner, the model's conversion error | 5 | 10 min |
-| `bitline_step` | One-row step and its droop at VDD - 0.55 V | 35 | 6 min |
-| `pulse_trip` | Trip level, swing of R, sampled reference, waveforms of one operation | 5 | 5 min |
-| `write_margin`, `read_snm`, `hold_snm` | Butterflies, 30 samples a corner | 450 | 24 min |
-| `comparator_offset` | Slow differential ramp through the comparator | 30 | 7 min |
-| noise cross-checks, `comparator_delay` | Swept series noise, decision time | 20 | 1.5 min |
-| `sar_flow` | Stock OpenROAD flow of the SAR logic at the slow and fast corners, power at tt | 1 | 2 min |
-| `sar_logic` | Self-checking logic bench around the model, reset test | 1 | 2 s |
-| faults | `first_threshold`, `comparator_offset` and `logic_bench` on patched copies | 36 | 22 min |
+| `column` | Whole core with the SAR logic in d_cosim: template write, readback, every count | 5 | 170 min |
+| `array_step` | One-row step on the drawn array, row farthest from the taps | 150 | 48 min |
+| `dac_levels` | A minus B before each decision, threshold positions | 5 | 31 min |
+| `model_agreement`, `model_corners` | Model parameters from block decks, the model against the transistor core | 7 | 38 min |
+| `replica_swing` | Swing of R on the drawn replica, 30 samples at tt and fs_hot | 60 | 15.5 min |
+| `bitline_step` | One-row step and its droop at VDD - 0.55 V | 35 | 15 min |
+| `pulse_trip` | Trip level, swing of R, sampled reference, waveforms of one operation | 5 | not printed |
+| `write_margin`, `read_snm`, `hold_snm` and their cross-checks | Butterflies, 30 samples a corner, DC | 465 | under 2 min for the cross-checks, not printed for the rest |
+| `comparator_offset`, `comparator_delay` | Slow differential ramp, decision time | 35 | not printed for the ramp, 0.1 min for the delay |
+| faults | `first_threshold`, `comparator_offset`, `logic_bench` and array LVS on patched copies | 37 | about 45 min by estimate (five `dac_levels` runs and 30 `comparator_offset` runs) |
+
+In run S2 the array's configuration took 1454 s of spec checks and the
+replica's 954 s, and `signoff/fencol.toml` took 3711 s for its 29 spec rows
+before its faults. The benches above sum to about 380 minutes here, well
+over the 200 CPU-minute budget of CI, mostly because every bench runs about
+2.1 times slower on this machine and the column bench now holds two
+extracted blocks. Run S2's total from `/usr/bin/time` had not been printed
+when this table was written.
 
 ## 7. Files
 
