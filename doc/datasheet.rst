@@ -606,7 +606,9 @@ the column bench's generator (``make column-mismatch``, run [X2], 8 samples
 at tt and at ss_cold, array and replica extracted, at b27b579). It converts
 the count-8 word with ones on every stored zero and counts 0, 7, 15 and 16,
 and prints B minus A before the fifth decision at counts 8 and 16 divided by
-that decision's own scale. A centred column gives +0.5 count at both.
+that decision's own scale. A centred column gives +0.5 count at both. Two tt
+samples (4 and 5) ran out of the bench's 30 minutes on the loaded machine and
+were run again with the same seeds, which repeated samples 1 to 3 exactly.
 
 .. list-table::
    :header-rows: 1
@@ -618,10 +620,10 @@ that decision's own scale. A centred column gives +0.5 count at both.
      - Margin at count 8 (counts)
      - Margin at count 16 (counts)
    * - tt
-     - XTT
-     - XTTERR
-     - XTT8
-     - XTT16
+     - 8 of 8
+     - 0
+     - 0.47 to 0.58
+     - 0.45 to 0.65
    * - ss_cold
      - 8 of 8
      - 0

@@ -367,9 +367,10 @@ and stay open there.
      - Both read stacks of the cell and the four timing-bitline stacks use a
        0.84/0.30 access device. The row driver's pulse-input device and the
        wordline inverters were resized for the larger gate load.
-     - ``array_step_spread`` at every corner (``signoff run
-       signoff/fencol_array.toml``); ``tools/stack_split.toml``;
-       ``make column-mismatch``; ``make model-sweep``.
+     - ``array_step_spread`` 0.0167 to 0.0205 at the five corners (was
+       0.043 to 0.063); ``make column-mismatch`` exact in 16 of 16 samples
+       at tt and ss_cold; ``make model-sweep`` not yet run to its end at
+       the final circuit.
    * - D2
      - Holding the array's RBLB at VDD drew the stored zeros' stack current
        in every pulse and refresh.
