@@ -236,8 +236,9 @@ replica's 954 s, and `signoff/fencol.toml` took 3711 s for its 29 spec rows
 before its faults. The benches above sum to about 380 minutes here, well
 over the 200 CPU-minute budget of CI, mostly because every bench runs about
 2.1 times slower on this machine and the column bench now holds two
-extracted blocks. Run S2's total from `/usr/bin/time` had not been printed
-when this table was written.
+extracted blocks. Run S2 printed SIGNOFF PASS for all three configurations
+and took 1 h 40 min of wall time and 351.7 CPU-minutes (user 20825 s plus
+sys 276 s from `/usr/bin/time`), over the 200 CPU-minute budget.
 
 ## 7. Files
 
