@@ -28,6 +28,9 @@ OP_CYCLES = 10
 ISOLATED = 3.8 * PERIOD  # after plate m opens in the guard cycle, before step 1
 LAST_DECISION = 8.45 * PERIOD  # 0.5 ns before the fifth comparator clock
 ROWS = 16
+# KLU with device bypass runs the whole core about 1.6 times faster; the
+# README's solver table compares every judged figure with and without it.
+SOLVER = ".options klu bypass=1"
 
 LEVEL_COUNTS = (16, 7, 8, 9, 0, 1)
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
@@ -207,6 +210,7 @@ def deck(mode="column"):
             *result_loads(),
             "", "* analog core", *core_instance(),
             "",
+            SOLVER,
             f".tran 0.2n {stop:g}n",
             ".save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(err) v(trip) i(vdd)",
             ".save v(xcore.samp_i) v(xcore.r) v(xcore.a) v(xcore.b) v(xcore.xpulse.t)",

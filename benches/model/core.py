@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
-from gen_column_bench import (EDGE, OP_CYCLES, PERIOD, ROWS, SETUP, core_instance,  # noqa: E402
+from gen_column_bench import (EDGE, OP_CYCLES, PERIOD, ROWS, SETUP, SOLVER, core_instance,  # noqa: E402
                               logic_instance, pwl, result_loads)
 
 STEPS = 5
@@ -97,6 +97,7 @@ def deck(title, counts, measures, header, netlist, logic):
              *result_loads(),
              *core_instance(),
              "",
+             SOLVER,
              f".tran 0.2n {len(cycles) * PERIOD:g}n",
              ".save v(code0) v(code1) v(code2) v(code3) v(code4) v(dec) v(err)",
              ".save v(xcore.a) v(xcore.b) v(xcore.r) v(xcore.samp_i) v(xcore.pulse)",
