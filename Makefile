@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 8
 CROSSINGS := ss_cold_nominal_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 
-.PHONY: all column test pytest signoff setup rtl gds png plots netlists tables bench column-mismatch crossings estimates clean
+.PHONY: all column test pytest signoff setup rtl gds png plots netlists tables bench bench-times column-mismatch crossings estimates clean
 
 all: column
 
@@ -96,6 +96,13 @@ column-mismatch: setup rtl gds
 
 estimates: setup rtl gds
 	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance share_switch --corner $(CORNER)
+
+# Rewrites the README's bench-time table from the run folders that make test
+# leaves, with RUN naming the run.
+RUN ?= the last sign-off
+
+bench-times: setup
+	$(PYTHON) tools/bench_times.py --build build/signoff --title "$(RUN)"
 
 # ---------------------------------------------------------------------------
 # SAR logic flow

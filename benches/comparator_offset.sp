@@ -94,6 +94,7 @@ else
   let kickback_differential_mv = 500 * (up + down + abs(up - down))
   print offset_mv kickback_mv kickback_differential_mv
 end
+rusage all
 .endc
 
 .end

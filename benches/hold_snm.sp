@@ -49,6 +49,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata butterfly.txt v(x1.qb) v(x2.q)
+rusage all
 .endc
 
 .end

@@ -64,6 +64,7 @@ set wr_vecnames
 run
 wrdata read_wdata0.txt v(x1.qb) v(x2.q)
 wrdata read_wdata1.txt v(x3.qb) v(x4.q)
+rusage all
 .endc
 
 .end

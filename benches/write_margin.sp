@@ -63,6 +63,7 @@ set wr_vecnames
 run
 wrdata write_zero.txt v(x1.qb) v(x2.q)
 wrdata write_one.txt  v(x3.qb) v(x4.q)
+rusage all
 .endc
 
 .end

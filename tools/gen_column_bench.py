@@ -277,6 +277,7 @@ def deck(mode="column"):
                 "run",
                 "wrdata operation.txt v(xcore.a) v(xcore.b) v(xcore.r) v(xcore.xpulse.t)"
                 " v(xcore.pulse) v(xcore.samp_i) v(cmp_clk) v(dec)",
+                "rusage all",
                 "quit",
                 ".endc"]
     out.append(".end")
