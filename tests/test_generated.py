@@ -22,7 +22,7 @@ def test_netlist_matches_generator(name, build):
 
 
 @pytest.mark.parametrize("name,mode", [("column", "column"), ("pulse_trip", "pulse"),
-                                       ("column_mismatch", "mismatch"), ("dac_levels", "levels")])
+                                       ("column_mismatch", "mismatch")])
 def test_deck_matches_generator(name, mode):
     committed = (ROOT / "benches" / f"{name}.sp").read_text()
     assert committed == gen_column_bench.deck(mode)
@@ -35,6 +35,28 @@ def test_column_sequence_covers_every_count():
     readback = [op for op in operations if op["kind"] == "readback"]
     assert sorted(op["word"] for op in readback) == [1 << row for row in range(16)]
     assert operations[0]["kind"] == "stored_zero"
+
+
+def test_levels_find_every_count_and_the_stored_zero():
+    _, operations = gen_column_bench.sequence("column")
+    start = gen_column_bench.level_starts(operations)
+    assert sorted(start) == sorted([f"n{count}" for count in range(17)] + ["zero"])
+    assert start["n8"] == operations[0]["start_cycle"] * 10 + 5
+    assert start["n8"] < start["zero"] < start["n0"] < start["n7"] < start["n9"] < start["n16"]
+
+
+def test_levels_without_a_stored_zero_readback_fail():
+    _, operations = gen_column_bench.sequence("column")
+    kept = [op for op in operations if op["word"] != gen_column_bench.ZERO_WORD]
+    with pytest.raises(ValueError, match="zero"):
+        gen_column_bench.level_starts(kept)
+
+
+def test_levels_without_a_count_fail():
+    _, operations = gen_column_bench.sequence("column")
+    kept = [op for op in operations if op["expect"] != 13]
+    with pytest.raises(ValueError, match="n13"):
+        gen_column_bench.level_starts(kept)
 
 
 def test_spread_word_picks_spread_rows():

@@ -7,15 +7,14 @@
 benches/column.sp loads a template with WEN held high and alternating data,
 runs the worst stored-zero word first, reads every row back, converts every
 count from 0 to 16 with the matching rows spread over the column, and prints
-one line of measures per operation for benches/column_post.py.
+one line of measures per operation for benches/column_post.py. It also prints
+A - B before every decision of every count, the threshold positions and the
+charge of one count.
 benches/pulse_trip.sp writes all ones and runs one full-scale operation, for
 the trip level, the swing of R and the sampled reference.
 benches/column_mismatch.sp is the short deck for mismatch samples: the
 stored-zero word (count 8) and counts 0, 7, 15 and 16, with A minus B before
 the last decision at counts 8, 15 and 16 for benches/mismatch_post.py.
-benches/dac_levels.sp writes all ones and converts the counts 16, 7, 8 and 9,
-for A - B before each decision, the threshold positions and the charge of
-one count.
 Run it again after changing a sequence: python3 tools/gen_column_bench.py
 """
 from pathlib import Path
@@ -32,7 +31,8 @@ ROWS = 16
 # README's solver table compares every judged figure with and without it.
 SOLVER = ".options klu bypass=1"
 
-LEVEL_COUNTS = (16, 7, 8, 9, 0, 1)
+# the stored zero that the levels read back
+ZERO_WORD = 0x0002
 TEMPLATE_A = 0x5555    # rows 0, 2, ... 14 store a one
 TEMPLATE_B = 0xFFFF
 
@@ -77,14 +77,6 @@ def sequence(mode="column"):
     cycles.append({"rst": 1})
     cycles.append({"rst": 1})
     idle()
-    if mode == "levels":
-        write(TEMPLATE_B, range(ROWS))
-        for count in LEVEL_COUNTS:
-            operate(spread_word(TEMPLATE_B, count, zeros_on=False), TEMPLATE_B, "count")
-        write(TEMPLATE_B & ~2, [1])
-        operate(2, TEMPLATE_B & ~2, "readback")
-        idle(2)
-        return cycles, operations
     if mode == "pulse":
         write(TEMPLATE_B, range(ROWS))
         operate(0xFFFF, TEMPLATE_B, "count")
@@ -159,9 +151,7 @@ TITLES = {"column": ("FENCOL column, whole core with the SAR logic in d_cosim",
           "pulse": ("FENCOL read pulse, one full-scale operation with the SAR logic",
                     "pulse_trip.sp", "Trip level, swing of R and sampled reference"),
           "mismatch": ("FENCOL column, short conversion deck for mismatch samples",
-                       "column_mismatch.sp", "Counts 0, 7, 8, 15 and 16 with decision levels"),
-          "levels": ("FENCOL DAC levels, A - B before each decision and stack charges",
-                     "dac_levels.sp", "Decision levels, thresholds and stack charges")}
+                       "column_mismatch.sp", "Counts 0, 7, 8, 15 and 16 with decision levels")}
 
 
 def deck(mode="column"):
@@ -244,8 +234,6 @@ def deck(mode="column"):
             out.append(f".meas tran last_ab_{count} param='last_b_{count}-last_a_{count}'")
         out.append(".end")
         return "\n".join(out) + "\n"
-    if mode == "levels":
-        return "\n".join(out + level_measures(operations)) + "\n"
     full = max(range(len(operations)), key=lambda k: operations[k]["expect"])
     t0 = operations[full]["start_cycle"] * PERIOD + PERIOD / 2
     out += ["",
@@ -265,6 +253,8 @@ def deck(mode="column"):
             f" targ v(xcore.pulse) val='vdd/2' fall=1 from={t0:g}n",
             ".meas tran pulse_ns param='pulse_width*1e9'",
             f".meas tran trip_error param='op{full}_err/vdd'"]
+    if mode == "column":
+        out += level_measures(level_starts(operations))
     if mode == "pulse":
         out += ["",
                 "* waveforms of the full-scale operation",
@@ -284,12 +274,28 @@ def deck(mode="column"):
     return "\n".join(out) + "\n"
 
 
-def level_measures(operations):
+def level_starts(operations):
+    """Start edge of each count's operation, labelled n0 to n16, and of the
+    readback of a stored zero, labelled zero. The stored-zero word is count
+    8 on the same eight rows as count 7 and one more, so the first threshold
+    lies between two operations on one path."""
+    start = {}
+    for op in operations:
+        t0 = op["start_cycle"] * PERIOD + PERIOD / 2
+        if op["kind"] in ("count", "stored_zero"):
+            start.setdefault(f"n{op['expect']}", t0)
+        elif op["word"] == ZERO_WORD and op["expect"] == 0:
+            start["zero"] = t0
+    missing = [f"n{count}" for count in range(ROWS + 1) if f"n{count}" not in start]
+    if missing or "zero" not in start:
+        raise ValueError(f"no operation for {', '.join(missing) or 'zero'}")
+    return start
+
+
+def level_measures(start):
     """A - B before each decision, threshold positions, one count's charge and
     the charge that the off share switches pass before their capacitor is
     shared."""
-    start = {(f"n{op['expect']}" if op["kind"] == "count" else "zero"):
-             op["start_cycle"] * PERIOD + PERIOD / 2 for op in operations}
     decision = lambda t0, k: t0 + 3.5 * PERIOD + k * PERIOD - 0.15
     # ngspice reads the current of a device name that does not exist as zero,
     # so these names must follow the device types in the DAC. The array and
@@ -325,7 +331,8 @@ def level_measures(operations):
         out.append(f".meas tran threshold{k}_error param='8+n8_d{k}/(n8_d{k}-n9_d{k})-{ideal}'")
     for k, ideal in zip(range(1, 5), (7.5, 3.5, 1.5, 0.5)):
         out.append(f".meas tran low_threshold{k}_error param='n0_d{k}/(n0_d{k}-n1_d{k})-{ideal}'")
-    out += ["* a stored zero with its input high, as an apparent count at decision 4",
+    out += ["* count 0 holds eight stored zeros under high inputs and the readback one,",
+            "* so this is the charge of seven stored zeros as an apparent count at decision 4",
             ".meas tran zero_counts param='(n0_d4-zero_d4)/(n0_d4-n1_d4)'"]
     out += ["* decision 5 shares 16.5u against 15.5u at decision 4",
             ".meas tran n8_d5_counts param='-n8_d5/(scale4_mv*0.969)'",
@@ -361,8 +368,7 @@ def level_measures(operations):
                 f".meas tran {label}_leak_counts param='({label}_leak_a_fc-{label}_leak_b_fc)"
                 f"/n8_q_count_fc'"]
     out += [".meas tran a_peak_mv max par('(v(xcore.a)-v(vdd))*1000')"
-            f" from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n",
-            ".end"]
+            f" from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n"]
     return out
 
 
