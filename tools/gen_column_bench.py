@@ -292,6 +292,14 @@ def level_starts(operations):
     return start
 
 
+def difference(name, at):
+    """A - B in mV at one time. ngspice takes at most 99 par() calls in a
+    deck, so each level is two measures and a parameter."""
+    return [f".meas tran {name}_a find v(xcore.a) at={at:g}n",
+            f".meas tran {name}_b find v(xcore.b) at={at:g}n",
+            f".meas tran {name} param='({name}_a-{name}_b)*1000'"]
+
+
 def level_measures(start):
     """A - B before each decision, threshold positions, one count's charge and
     the charge that the off share switches pass before their capacitor is
@@ -316,13 +324,12 @@ def level_measures(start):
            "* A - B before each decision, mV"]
     for label, t0 in start.items():
         for k in range(1, 6):
-            out.append(f".meas tran {label}_d{k} find par('(v(xcore.a)-v(xcore.b))*1000')"
-                       f" at={decision(t0, k):g}n")
+            out += difference(f"{label}_d{k}", decision(t0, k))
     t0 = start["n0"]
     for k in range(1, 5):
         at = decision(t0, k)
-        out.append(f".meas tran n0_early{k} find par('(v(xcore.a)-v(xcore.b))*1000') at={at - 3:g}n")
-        out.append(f".meas tran n0_after{k} find par('(v(xcore.a)-v(xcore.b))*1000') at={at + 4.5:g}n")
+        out += difference(f"n0_early{k}", at - 3)
+        out += difference(f"n0_after{k}", at + 4.5)
     out += ["",
             "* threshold positions in counts, between two operations on one path",
             ".meas tran first_threshold param='7+n7_d1/(n7_d1-n8_d1)'"]
@@ -354,8 +361,8 @@ def level_measures(start):
         isolate = t0 + 3.5 * PERIOD + 0.5
         out += ["",
                 f"* off share switches from isolation to their own share, {label}",
-                f".meas tran {label}_p3_lift_mv max par('(v(xcore.xcdac.p3)-v(vdd))*1000')"
-                f" from={isolate:g}n to={t0 + 7 * PERIOD:g}n"]
+                f".meas tran {label}_p3_max max v(xcore.xcdac.p3) from={isolate:g}n to={t0 + 7 * PERIOD:g}n",
+                f".meas tran {label}_p3_lift_mv param='({label}_p3_max-vdd)*1000'"]
         into_a, into_b = [], []
         for k in range(1, 5):
             shared = t0 + (4 + k) * PERIOD
@@ -367,8 +374,8 @@ def level_measures(start):
                 f".meas tran {label}_leak_b_fc param='-({'+'.join(into_b)})*1e15'",
                 f".meas tran {label}_leak_counts param='({label}_leak_a_fc-{label}_leak_b_fc)"
                 f"/n8_q_count_fc'"]
-    out += [".meas tran a_peak_mv max par('(v(xcore.a)-v(vdd))*1000')"
-            f" from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n"]
+    out += [f".meas tran a_max max v(xcore.a) from={start['n0'] + 4 * PERIOD:g}n to={start['n0'] + 9 * PERIOD:g}n",
+            ".meas tran a_peak_mv param='(a_max-vdd)*1000'"]
     return out
 
 
