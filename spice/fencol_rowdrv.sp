@@ -35,8 +35,10 @@ xwn3 wwl wwl_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xwp3 wwl wwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * wire loads
-* wordlines: 12 um across the array and replica columns in metal1 at 0.15 fF/um
-crwl  rwl  vss 1.8f
-crwlr rwlr vss 1.8f
-cwwl  wwl  vss 1.8f
+* The extracted array and replica carry their own wordline wire, so only the
+* route to each block's edge is added: 2 um of metal3 at 0.15 fF/um, with the
+* drivers placed between the replica and the array.
+crwl  rwl  vss 0.3f
+crwlr rwlr vss 0.3f
+cwwl  wwl  vss 0.3f
 .ends fencol_rowdrv
