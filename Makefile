@@ -57,8 +57,9 @@ pytest: setup rtl gds
 
 # The three configurations run at once, each with its own share of the cores
 # and its own log, and any failing fails the target. The column takes what the
-# array and the replica leave. Under four cores they run one after another on
-# every core instead.
+# array and the replica leave. Under four cores each takes every core, so the
+# short sample runs of the array and the replica fill the gaps between the
+# column's long runs.
 CORES := $(shell nproc)
 
 signoff: setup rtl gds
@@ -66,16 +67,14 @@ signoff: setup rtl gds
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	@mkdir -p build/logs
 	@if [ $(CORES) -ge 4 ]; then \
-	    array_cores=$$(( $(CORES) / 4 )); column_cores=$$(( $(CORES) - array_cores - 1 )); \
-	    signoff run -j $$column_cores signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
-	    signoff run -j $$array_cores signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \
-	    signoff run -j 1 signoff/fencol_replica.toml > build/logs/fencol_replica.log 2>&1 & replica=$$!; \
-	    wait $$column; column_rc=$$?; wait $$array; array_rc=$$?; wait $$replica; replica_rc=$$?; \
+	    array_cores=$$(( $(CORES) / 4 )); column_cores=$$(( $(CORES) - array_cores - 1 )); replica_cores=1; \
 	else \
-	    signoff run -j $(CORES) signoff/fencol.toml > build/logs/fencol.log 2>&1; column_rc=$$?; \
-	    signoff run -j $(CORES) signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1; array_rc=$$?; \
-	    signoff run -j $(CORES) signoff/fencol_replica.toml > build/logs/fencol_replica.log 2>&1; replica_rc=$$?; \
+	    array_cores=$(CORES); column_cores=$(CORES); replica_cores=$(CORES); \
 	fi; \
+	signoff run -j $$column_cores signoff/fencol.toml > build/logs/fencol.log 2>&1 & column=$$!; \
+	signoff run -j $$array_cores signoff/fencol_array.toml > build/logs/fencol_array.log 2>&1 & array=$$!; \
+	signoff run -j $$replica_cores signoff/fencol_replica.toml > build/logs/fencol_replica.log 2>&1 & replica=$$!; \
+	wait $$column; column_rc=$$?; wait $$array; array_rc=$$?; wait $$replica; replica_rc=$$?; \
 	cat build/logs/fencol.log build/logs/fencol_array.log build/logs/fencol_replica.log; \
 	test $$column_rc -eq 0 && test $$array_rc -eq 0 && test $$replica_rc -eq 0
 
