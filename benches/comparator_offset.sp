@@ -57,6 +57,7 @@ xloadn decload dec 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xloadp decload dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 cdecload decload 0 2f
 
+.options klu bypass=1
 .tran 50p {start + ramp + 2*period}
 
 * ===========================================================================

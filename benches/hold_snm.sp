@@ -42,6 +42,7 @@ vfqb   x2.qb  sweep 0
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
+.options klu bypass=1
 .dc vsweep 0 {vdd} 1m
 
 .control

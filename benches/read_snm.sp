@@ -56,6 +56,7 @@ vfqb4  x4.qb  sweep 0
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
+.options klu bypass=1
 .dc vsweep 0 {vdd} 1m
 
 .control
