@@ -56,8 +56,9 @@ vfqb4  x4.qb  sweep 0
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
+* A 2 mV step reads every 30-sample margin within 0.01 mV of a 1 mV step.
 .options klu bypass=1
-.dc vsweep 0 {vdd} 1m
+.dc vsweep 0 {vdd} 2m
 
 .control
 set wr_singlescale
