@@ -592,3 +592,28 @@ share was measured once, at tt with the new cell and the old drivers:
 0.0096 among the sixteen steps under one generator, against 0.0185 from
 ``array_step``, so the generator's common share is 0.0158. The same split
 before the resize and at ss_cold was not measured.
+
+26. Sign-off over CI's time
+===========================
+
+Run S2 of the datasheet (``.ci/run`` at a4eb653) signed off all three
+configurations but took 351.7 CPU-minutes and 1 h 40 min of wall time on an
+8-core machine, against CI's 120 minutes on a machine that may have two
+cores. The column bench alone ran five whole-core runs of about 25 minutes
+each at the default solver, ``dac_levels`` ran five more whole-core decks,
+the short-replica fault reran ``dac_levels`` at five corners, and every
+mismatch sample of the butterflies swept 1801 points. The whole-core decks,
+the bitline, replica, comparator offset and margin decks now run with KLU and
+device bypass where the README's solver table shows the same figures, the
+decision levels and thresholds of ``dac_levels`` are read in the column
+bench's own operations, the replica fault fails a 5-corner tracking row of a
+short deck, and the butterflies are swept in 2 mV steps.
+
+27. Column levels beyond ngspice's limit on par()
+=================================================
+
+The first column deck that carried the decision levels of every count ended
+at once with "More than 99 function calls to par()", because each level was
+one ``find par('(v(a)-v(b))*1000')`` measure and the deck held over 100 of
+them. Each level is now two ``find`` measures and a parameter, and no measure
+of the column deck calls par().
