@@ -74,7 +74,7 @@ cin a 0 15f
 * The trip chain that ends the pulse is timed to a few ps only with a tighter
 * reltol. At the default the two pulses differed by 5% at ff, 1.98 V, 85 C
 * with high RC, and the droop read -5.9% instead of 1.5%.
-.options reltol=1e-4 klu bypass=1
+.options reltol=1e-4
 .tran 0.2n 120n
 
 * step from VDD and its tail

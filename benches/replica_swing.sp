@@ -54,7 +54,7 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 
 * The trip chain that ends the pulse is timed to a few ps only with a tighter
 * reltol, as in bitline_step.
-.options reltol=1e-4 klu bypass=1
+.options reltol=1e-4
 .tran 0.2n 75n
 .save v(r) v(b) v(pulse)
 
