@@ -40,6 +40,11 @@ Where the drawn spreads depart from the column's:
   and so is the charge mismatch of the share switches. Each keeps the value
   of the model's parameters at the corner, so the rates read low.
 
+Each corner's errors.csv, by_count.csv and the summary model_sweep.md are
+written as soon as that corner ends, so a run stopped part-way keeps the
+corners it finished. A corner that fails is named in the summary, the rest
+still run, and the exit status is 1.
+
     python3 tools/model_sweep.py [--corners tt,ss_cold] [--draws 10000]
 """
 import argparse
@@ -63,6 +68,8 @@ SEED = 20240
 ROWS = 16
 SPREAD_SAMPLES = 30
 SPLIT_SAMPLES = 10
+BANK_BUDGET = 1.5e-4
+CONFIDENCE = 0.95
 
 
 # ===========================================================================
@@ -115,6 +122,71 @@ def rates(errors):
     return (sum(error >= 1 for error in codes) / len(codes),
             sum(error >= 2 for error in codes) / len(codes),
             sum(max(draw_errors) >= 1 for draw_errors in errors) / len(errors))
+
+
+def count_rates(offsets):
+    """From a list of per-draw lists of code - count, one for each count 0
+    to 16: for every count the draws that read it off, those that read it
+    low and those that read it high."""
+    if not offsets:
+        raise MeasureError("no draws")
+    table = []
+    for n in range(ROWS + 1):
+        low = high = 0
+        for number, draw_offsets in enumerate(offsets):
+            if len(draw_offsets) != ROWS + 1:
+                raise MeasureError(f"draw {number} holds {len(draw_offsets)} codes, not {ROWS + 1}")
+            low += draw_offsets[n] < 0
+            high += draw_offsets[n] > 0
+        table.append((low + high, low, high))
+    return table
+
+
+def binomial_tail(misses, draws, rate):
+    """Probability of at most `misses` in `draws` at this rate."""
+    if rate <= 0:
+        return 1.0
+    if rate >= 1:
+        return 1.0 if misses >= draws else 0.0
+    terms = [math.lgamma(draws + 1) - math.lgamma(k + 1) - math.lgamma(draws - k + 1)
+             + k * math.log(rate) + (draws - k) * math.log1p(-rate) for k in range(misses + 1)]
+    peak = max(terms)
+    return min(1.0, math.exp(peak) * sum(math.exp(term - peak) for term in terms))
+
+
+def rate_bounds(misses, draws, confidence=CONFIDENCE):
+    """One-sided exact (Clopper-Pearson) lower and upper bounds on a rate
+    seen as misses out of draws."""
+    if draws < 1 or not 0 <= misses <= draws:
+        raise MeasureError(f"{misses} misses in {draws} draws")
+    alpha = 1 - confidence
+
+    def solve(wanted):
+        low, high = 0.0, 1.0
+        for _ in range(200):
+            middle = (low + high) / 2
+            if wanted(middle):
+                low = middle
+            else:
+                high = middle
+        return low
+
+    lower = 0.0 if misses == 0 else solve(lambda rate: binomial_tail(misses - 1, draws, rate) > 1 - alpha)
+    upper = 1.0 if misses == draws else solve(lambda rate: binomial_tail(misses, draws, rate) > alpha)
+    return lower, upper
+
+
+def against_budget(misses, draws, budget=BANK_BUDGET):
+    """Rate over the bank's budget a column, and whether the rate is below
+    or above it at the stated confidence."""
+    lower, upper = rate_bounds(misses, draws)
+    if upper < budget:
+        verdict = "below"
+    elif lower > budget:
+        verdict = "above"
+    else:
+        verdict = "not resolved"
+    return misses / draws / budget, lower, upper, verdict
 
 
 # ===========================================================================
@@ -172,14 +244,106 @@ def sweep(corner, draws, folder, image):
     # The seed follows the corner, so a corner run on its own draws the same.
     generator = random.Random(seed_of(corner))
     parameters = folder / "draw_params.txt"
-    errors = []
+    offsets = []
     for number in range(draws):
         parameters.write_text(base + draw(generator, own, common, offset_sigma))
         _, codes = measure.read_model(blocks.run_model(image, parameters))
-        errors.append([abs(code - n) for n, code in sorted(codes.items())])
+        offsets.append([code - n for n, code in sorted(codes.items())])
     times["draws"] = time.monotonic() - started
-    return (total, own, common, offset_sigma), rates(errors), errors, times
+    errors = [[abs(offset) for offset in draw_offsets] for draw_offsets in offsets]
+    return (total, own, common, offset_sigma), rates(errors), offsets, times
 
+
+# ===========================================================================
+# Tables
+# ===========================================================================
+
+def write_corner(folder, offsets):
+    with open(folder / "errors.csv", "w") as table:
+        table.write("draw," + ",".join(f"count_{n}" for n in range(ROWS + 1)) + "\n")
+        for number, draw_offsets in enumerate(offsets):
+            table.write(f"{number}," + ",".join(str(abs(offset)) for offset in draw_offsets) + "\n")
+    with open(folder / "by_count.csv", "w") as table:
+        table.write("count,draws_off,draws_low,draws_high,rate\n")
+        for n, (off, low, high) in enumerate(count_rates(offsets)):
+            table.write(f"{n},{off},{low},{high},{off / len(offsets):.6g}\n")
+
+
+def summary(commit, draws, done, failed):
+    lines = [f"Model sweep at commit {commit}, {draws} draws a corner, 17 counts a draw.", ""]
+    if failed:
+        lines += ["These corners failed and hold no figures:", ""]
+        lines += [f"* {corner}: {reason}" for corner, reason in failed.items()]
+        lines += [""]
+    if not done:
+        return "\n".join(lines)
+
+    lines += [f"The step spreads come from array_step ({SPREAD_SAMPLES} samples) and step_split "
+             f"({SPLIT_SAMPLES} samples) on the extracted array, the offset from comparator_offset "
+             f"({SPREAD_SAMPLES} samples) on the schematic, each at its corner. The rates are the model's.",
+             "",
+             "| Corner | Step sigma/mean | Own | Common | Offset sigma (mV) | Seed | Codes off by 1 or more "
+             "| Codes off by 2 or more | Draws with a code off |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | {total:.4f} | {own:.4f} | {common:.4f} | {offset * 1e3:.3f} | {seed_of(corner)} "
+              f"| {one:.2e} | {two:.2e} | {any_off:.2e} |"
+              for corner, ((total, own, common, offset), (one, two, any_off), _, _) in done.items()]
+
+    percent = f"{CONFIDENCE:.0%}"
+    lines += ["",
+              f"The rate of draws with a code off is held against the bank's budget of {BANK_BUDGET:.1e} "
+              f"a column below. The bounds are one-sided exact bounds at {percent} confidence, and a rate "
+              "counts as below or above the budget only where its bound says so.",
+              "",
+              f"| Corner | Draws with a code off | Rate | Rate over budget | Lower bound | Upper bound "
+              f"| Against {BANK_BUDGET:.1e} |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, (_, _, offsets, _) in done.items():
+        misses = sum(any(draw_offsets) for draw_offsets in offsets)
+        over, lower, upper, verdict = against_budget(misses, len(offsets))
+        lines.append(f"| {corner} | {misses} | {misses / len(offsets):.2e} | {over:.3g} | {lower:.2e} "
+                     f"| {upper:.2e} | {verdict} |")
+
+    lines += ["",
+              "The rate of draws that read each count off is given below, with the draws that read it "
+              "low and high in brackets.",
+              "",
+              "| Count | " + " | ".join(done) + " |",
+              "|---" * (len(done) + 1) + "|"]
+    tables = {corner: count_rates(offsets) for corner, (_, _, offsets, _) in done.items()}
+    for n in range(ROWS + 1):
+        cells = []
+        for corner, (_, _, offsets, _) in done.items():
+            off, low, high = tables[corner][n]
+            cells.append(f"{off / len(offsets):.2e} ({low} low, {high} high)")
+        lines.append(f"| {n} | " + " | ".join(cells) + " |")
+
+    lines += ["",
+              "The wall time of each part, in seconds, is given below.",
+              "",
+              "| Corner | model_corners | array_step | step_split | comparator_offset | Draws |",
+              "|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | " + " | ".join(f"{seconds:.0f}" for seconds in times.values()) + " |"
+              for corner, (_, _, _, times) in done.items()]
+    return "\n".join(lines) + "\n"
+
+
+def report_corner(corner, spreads, corner_rates, offsets, times):
+    (total, own, common, offset_sigma), (one, two, any_off) = spreads, corner_rates
+    misses = sum(any(draw_offsets) for draw_offsets in offsets)
+    over, _, upper, verdict = against_budget(misses, len(offsets))
+    by_count = ", ".join(f"{n} {off}" for n, (off, _, _) in enumerate(count_rates(offsets)) if off)
+    print(f"{corner}: step sigma/mean {total:.4f} (own {own:.4f}, common {common:.4f}), "
+          f"offset sigma {offset_sigma * 1e3:.3f} mV, codes off by 1 or more {one:.2e}, "
+          f"by 2 or more {two:.2e}, draws with a code off {any_off:.2e}, {over:.3g} times the bank's "
+          f"{BANK_BUDGET:.1e} a column ({verdict}, upper bound {upper:.2e}); draws off by count: "
+          f"{by_count or 'none'}; wall time "
+          + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in times.items()), flush=True)
+
+
+# ===========================================================================
+# Command line
+# ===========================================================================
 
 def main():
     parser = argparse.ArgumentParser(description="Model conversion over mismatch draws")
@@ -188,55 +352,38 @@ def main():
     parser.add_argument("--out", default="build/model_sweep")
     options = parser.parse_args()
     out = ROOT / options.out
-    out.mkdir(parents=True, exist_ok=True)
+    corners = options.corners.split(",")
+    if unknown := [corner for corner in corners if corner not in CORNERS]:
+        print(f"model_sweep: unknown corner {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    if options.draws < 1:
+        print("model_sweep: --draws must be 1 or more", file=sys.stderr)
+        return 1
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
 
-    rows = []
+    done, failed = {}, {}
     try:
+        out.mkdir(parents=True, exist_ok=True)
         image = blocks.compile_model(out)
-        for corner in options.corners.split(","):
-            if corner not in CORNERS:
-                raise MeasureError(f"unknown corner {corner}")
-            folder = out / corner
-            folder.mkdir(exist_ok=True)
-            (total, own, common, offset_sigma), (one, two, any_off), errors, times = sweep(
-                corner, options.draws, folder, image)
-            with open(folder / "errors.csv", "w") as table:
-                table.write("draw," + ",".join(f"count_{n}" for n in range(ROWS + 1)) + "\n")
-                for number, draw_errors in enumerate(errors):
-                    table.write(f"{number}," + ",".join(map(str, draw_errors)) + "\n")
-            rows.append((corner, total, own, common, offset_sigma * 1e3, seed_of(corner), one, two, any_off, times))
-            print(f"{corner}: step sigma/mean {total:.4f} (own {own:.4f}, common {common:.4f}), "
-                  f"offset sigma {offset_sigma * 1e3:.3f} mV, codes off by 1 or more {one:.2e}, "
-                  f"by 2 or more {two:.2e}, draws with a code off {any_off:.2e}; wall time "
-                  + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in times.items()), flush=True)
-    except (OSError, ValueError, MeasureError) as problem:
+    except (OSError, MeasureError) as problem:
         print(f"model_sweep: {problem}", file=sys.stderr)
         return 1
+    for corner in corners:
+        folder = out / corner
+        try:
+            folder.mkdir(exist_ok=True)
+            spreads, corner_rates, offsets, times = sweep(corner, options.draws, folder, image)
+            write_corner(folder, offsets)
+            done[corner] = (spreads, corner_rates, offsets, times)
+            report_corner(corner, spreads, corner_rates, offsets, times)
+        except (OSError, ValueError, MeasureError) as problem:
+            failed[corner] = str(problem)
+            print(f"model_sweep: {corner}: {problem}", file=sys.stderr, flush=True)
+        (out / "model_sweep.md").write_text(summary(commit, options.draws, done, failed))
 
-    lines = [f"Model sweep at commit {commit}, {options.draws} draws a corner, 17 counts a draw.",
-             "",
-             f"The step spreads come from array_step ({SPREAD_SAMPLES} samples) and step_split "
-             f"({SPLIT_SAMPLES} samples) on the extracted array, the offset from comparator_offset "
-             f"({SPREAD_SAMPLES} samples) on the schematic, each at its corner. The rates are the model's.",
-             "",
-             "| Corner | Step sigma/mean | Own | Common | Offset sigma (mV) | Seed | Codes off by 1 or more "
-             "| Codes off by 2 or more | Draws with a code off |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    lines += [f"| {corner} | {total:.4f} | {own:.4f} | {common:.4f} | {offset:.3f} | {seed} "
-              f"| {one:.2e} | {two:.2e} | {any_off:.2e} |"
-              for corner, total, own, common, offset, seed, one, two, any_off, _ in rows]
-    lines += ["",
-              "The wall time of each part, in seconds, is given below.",
-              "",
-              "| Corner | model_corners | array_step | step_split | comparator_offset | Draws |",
-              "|---|---|---|---|---|---|"]
-    lines += [f"| {row[0]} | " + " | ".join(f"{seconds:.0f}" for seconds in row[-1].values()) + " |"
-              for row in rows]
-    (out / "model_sweep.md").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0
+    print(summary(commit, options.draws, done, failed), end="")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
