@@ -172,3 +172,157 @@ def test_seed_follows_the_corner():
     assert model_sweep.seed_of("ss_cold") != model_sweep.seed_of("ff_hot")
     with pytest.raises(MeasureError):
         model_sweep.seed_of("typical")
+
+
+# ---------------------------------------------------------------------------
+# Rate by count
+# ---------------------------------------------------------------------------
+
+def offsets_with(misses):
+    """Draws of seventeen codes, each (draw, count, offset) in misses
+    reading off."""
+    draws = max(number for number, _, _ in misses) + 2
+    offsets = [[0] * 17 for _ in range(draws)]
+    for number, count, offset in misses:
+        offsets[number][count] = offset
+    return offsets
+
+
+def test_count_rates_known_answer():
+    offsets = offsets_with([(0, 15, -1), (1, 15, -1), (2, 15, 1), (2, 3, 2), (3, 0, 1)])
+    table = model_sweep.count_rates(offsets)
+    assert len(table) == 17
+    assert table[15] == (3, 2, 1)
+    assert table[3] == (1, 0, 1)
+    assert table[0] == (1, 0, 1)
+    assert sum(off for off, _, _ in table) == 5
+
+
+def test_count_rates_keep_low_and_high_apart():
+    assert model_sweep.count_rates(offsets_with([(0, 14, -1), (1, 14, -1), (2, 14, 1)]))[14] == (3, 2, 1)
+    assert model_sweep.count_rates(offsets_with([(0, 14, 1), (1, 14, 1), (2, 14, -1)]))[14] == (3, 1, 2)
+
+
+@pytest.mark.parametrize("offsets", [[], [[0] * 16], [[0] * 17, [0] * 18]])
+def test_count_rates_refuse_missing_or_garbled(offsets):
+    with pytest.raises(MeasureError):
+        model_sweep.count_rates(offsets)
+
+
+# ---------------------------------------------------------------------------
+# Bounds and the bank's budget
+# ---------------------------------------------------------------------------
+
+def test_rate_bounds_known_answer():
+    # No miss in n draws: the upper bound is 1 - 0.05^(1/n).
+    lower, upper = model_sweep.rate_bounds(0, 10000)
+    assert lower == 0
+    assert upper == pytest.approx(1 - 0.05 ** (1 / 10000), rel=1e-6)
+    # One miss: half the 90% chi-square point of 4 degrees over n.
+    assert model_sweep.rate_bounds(1, 10000)[1] == pytest.approx(9.4877 / 2 / 10000, rel=2e-3)
+    lower, upper = model_sweep.rate_bounds(358, 10000)
+    assert lower < 0.0358 < upper
+    assert (lower, upper) == (pytest.approx(0.03279, rel=2e-3), pytest.approx(0.03901, rel=2e-3))
+
+
+def test_rate_bounds_mirror():
+    lower, upper = model_sweep.rate_bounds(30, 1000)
+    mirror_lower, mirror_upper = model_sweep.rate_bounds(970, 1000)
+    assert lower == pytest.approx(1 - mirror_upper, rel=1e-6)
+    assert upper == pytest.approx(1 - mirror_lower, rel=1e-6)
+
+
+@pytest.mark.parametrize("misses, draws", [(5, 0), (-1, 100), (101, 100)])
+def test_rate_bounds_refuse_impossible_counts(misses, draws):
+    with pytest.raises(MeasureError):
+        model_sweep.rate_bounds(misses, draws)
+
+
+def test_against_budget_known_answer():
+    over, _, upper, verdict = model_sweep.against_budget(10, 10000)
+    assert over == pytest.approx(10 / 10000 / 1.5e-4)
+    assert verdict == "above"
+    # 10,000 clean draws cannot show 1.5e-4, 30,000 can.
+    assert model_sweep.against_budget(0, 10000)[3] == "not resolved"
+    assert model_sweep.against_budget(0, 30000)[3] == "below"
+
+
+def test_against_budget_both_sides():
+    assert model_sweep.against_budget(3, 10000, budget=1e-5)[3] == "above"
+    assert model_sweep.against_budget(3, 10000, budget=1e-2)[3] == "below"
+    assert model_sweep.against_budget(3, 10000, budget=3e-4)[3] == "not resolved"
+
+
+# ---------------------------------------------------------------------------
+# Files, written as each corner ends
+# ---------------------------------------------------------------------------
+
+def test_write_corner(tmp_path):
+    model_sweep.write_corner(tmp_path, offsets_with([(0, 15, -1), (1, 15, 1), (1, 2, -2)]))
+    errors = (tmp_path / "errors.csv").read_text().splitlines()
+    assert errors[0].startswith("draw,count_0,") and errors[0].endswith(",count_16")
+    assert errors[2].split(",")[3] == "2" and errors[2].split(",")[16] == "1"
+    by_count = {line.split(",")[0]: line.split(",")[1:] for line in (tmp_path / "by_count.csv").read_text().splitlines()}
+    assert by_count["15"] == ["2", "1", "1", "0.666667"]
+    assert by_count["2"] == ["1", "1", "0", "0.333333"]
+    assert by_count["16"] == ["0", "0", "0", "0"]
+
+
+SPREADS = (0.0205, 0.0150, 0.0140, 1.92e-3)
+TIMES = {"model_corners": 300.0, "array_step": 600.0, "step_split": 900.0, "comparator_offset": 60.0, "draws": 500.0}
+
+
+def fake_sweep(monkeypatch, outcomes):
+    def sweep(corner, draws, folder, image):
+        outcome = outcomes[corner]
+        if isinstance(outcome, BaseException):
+            raise outcome
+        return SPREADS, model_sweep.rates([[abs(x) for x in row] for row in outcome]), outcome, dict(TIMES)
+    monkeypatch.setattr(model_sweep, "sweep", sweep)
+    monkeypatch.setattr(model_sweep.blocks, "compile_model", lambda folder: Path(folder) / "column_tb.vvp")
+
+
+def run_main(monkeypatch, tmp_path, corners):
+    monkeypatch.setattr(model_sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["model_sweep.py", "--corners", corners, "--draws", "4", "--out", "sweep"])
+    return model_sweep.main()
+
+
+def test_main_tables_known_answer(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch, {"fs_hot": offsets_with([(0, 15, -1), (1, 15, -1), (1, 14, 1)]) + [[0] * 17],
+                             "tt": [[0] * 17] * 4})
+    assert run_main(monkeypatch, tmp_path, "fs_hot,tt") == 0
+    text = (tmp_path / "sweep" / "model_sweep.md").read_text()
+    assert "| fs_hot | 0.0205 | 0.0150 | 0.0140 | 1.920 | 20244 | 4.41e-02 | 0.00e+00 | 5.00e-01 |" in text
+    assert "| fs_hot | 2 | 5.00e-01 | 3.33e+03 |" in text
+    assert "| tt | 0 | 0.00e+00 | 0 | 0.00e+00 |" in text
+    assert "| 15 | 5.00e-01 (2 low, 0 high) | 0.00e+00 (0 low, 0 high) |" in text
+    assert "| 14 | 2.50e-01 (0 low, 1 high) | 0.00e+00 (0 low, 0 high) |" in text
+    assert "| fs_hot | 300 | 600 | 900 | 60 | 500 |" in text
+    assert (tmp_path / "sweep" / "tt" / "by_count.csv").is_file()
+
+
+def test_failed_corner_is_named_and_the_rest_run(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch, {"fs_hot": MeasureError("values.csv holds 0 lines for shared_pulse_spread at fs_hot"),
+                             "tt": [[0] * 17] * 4})
+    assert run_main(monkeypatch, tmp_path, "fs_hot,tt") == 1
+    text = (tmp_path / "sweep" / "model_sweep.md").read_text()
+    assert "* fs_hot: values.csv holds 0 lines" in text
+    assert "| tt | 0.0205 |" in text
+    assert not (tmp_path / "sweep" / "fs_hot" / "errors.csv").exists()
+
+
+def test_stopped_run_keeps_finished_corners(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch, {"ff_hot": [[0] * 17] * 4, "tt": KeyboardInterrupt()})
+    with pytest.raises(KeyboardInterrupt):
+        run_main(monkeypatch, tmp_path, "ff_hot,tt")
+    assert "| ff_hot | 0.0205 |" in (tmp_path / "sweep" / "model_sweep.md").read_text()
+    assert (tmp_path / "sweep" / "ff_hot" / "errors.csv").is_file()
+
+
+@pytest.mark.parametrize("arguments", [["--corners", "tt,nokit"], ["--draws", "0"]])
+def test_main_refuses_bad_arguments(monkeypatch, tmp_path, arguments):
+    fake_sweep(monkeypatch, {})
+    monkeypatch.setattr(model_sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["model_sweep.py", *arguments, "--out", "sweep"])
+    assert model_sweep.main() == 1
