@@ -91,8 +91,13 @@ crossings: setup rtl gds
 	    bitline_step pulse_trip --corner $(CROSSINGS); transient=$$?; \
 	test $$dc -eq 0 && test $$transient -eq 0
 
+# MISMATCH_OUT, when set, keeps a run's folder apart from the default one.
+MISMATCH_CORNERS ?= tt,ss_cold
+MISMATCH_JOBS    ?= 4
+
 column-mismatch: setup rtl gds
-	signoff sim -j 4 tools/column_mismatch.toml column_mismatch --corner tt,ss_cold --samples $(SAMPLES)
+	signoff sim -j $(MISMATCH_JOBS) $(if $(MISMATCH_OUT),--out $(MISMATCH_OUT)) \
+	    tools/column_mismatch.toml column_mismatch --corner $(MISMATCH_CORNERS) --samples $(SAMPLES)
 
 estimates: setup rtl gds
 	signoff sim -j 1 tools/estimates.toml comparator_noise bitline_capacitance share_switch --corner $(CORNER)

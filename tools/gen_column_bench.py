@@ -235,7 +235,7 @@ def deck(mode="column"):
         out += ["",
                 "* B minus A just before the fifth decision, whose comparator clock falls",
                 "* at 8.5 cycles into the operation"]
-        for count in (8, 15, 16):
+        for count in (0, 7, 8, 15, 16):
             k = next(k for k, op in enumerate(operations) if op["expect"] == count)
             t0 = operations[k]["start_cycle"] * PERIOD + PERIOD / 2
             at = t0 + LAST_DECISION
