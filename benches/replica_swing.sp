@@ -69,4 +69,10 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 .meas tran b_loss_mv param='(b_before-b_end)*1000'
 .meas tran pulse_width trig v(pulse) val='vdd/2' rise=1 targ v(pulse) val='vdd/2' fall=1
 .meas tran pulse_ns  param='pulse_width*1e9'
+
+* swing per ns of the replica's own pulse
+* Dividing by the pulse width takes out the pulse generator, which is common to
+* the rows and the replica and cancels in the code, and leaves the replica's
+* own stacks and RWL_R stages.
+.meas tran swing_per_ns param='swing_mv/pulse_ns'
 .end
