@@ -88,7 +88,7 @@ crossings: setup rtl gds
 	signoff sim -j 1 --out build/crossings/dc tools/crossings.toml \
 	    hold_snm read_snm write_margin comparator_delay --corner $(CROSSINGS); dc=$$?; \
 	signoff sim -j 1 --samples 0 --out build/crossings/transient tools/crossings.toml \
-	    bitline_step pulse_trip --corner $(CROSSINGS); transient=$$?; \
+	    bitline_step pulse_trip replica_tracking --corner $(CROSSINGS); transient=$$?; \
 	test $$dc -eq 0 && test $$transient -eq 0
 
 column-mismatch: setup rtl gds
