@@ -47,8 +47,10 @@ xrow14 pulse ref low low low rwl14 rwlr14 wwl14 vdd 0 fencol_rowdrv
 xrow15 pulse ref low low low rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 
 * drawn replica with its precharge and the DAC sampling R
+* R reaches the replica through a 0 V source that counts its read current.
 xreplica rwlr0 rwlr1 rwlr2 rwlr3 rwlr4 rwlr5 rwlr6 rwlr7 rwlr8 rwlr9 rwlr10 rwlr11 rwlr12 rwlr13 rwlr14 rwlr15
-+ r b vdd 0 fencol_replica
++ r_port b vdd 0 fencol_replica
+vqr r r_port 0
 xpre pre_b low a b r wbl wblb vdd 0 fencol_precharge
 xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 
@@ -56,7 +58,7 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 * reltol, as in bitline_step.
 .options reltol=1e-4
 .tran 0.2n 75n
-.save v(r) v(b) v(pulse)
+.save v(r) v(b) v(pulse) i(vqr)
 
 * swing of R after the pulse
 * R is read once the DAC's plates have settled to it, as they are sampled. At
@@ -70,9 +72,11 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 .meas tran pulse_width trig v(pulse) val='vdd/2' rise=1 targ v(pulse) val='vdd/2' fall=1
 .meas tran pulse_ns  param='pulse_width*1e9'
 
-* swing per ns of the replica's own pulse
-* Dividing by the pulse width takes out the pulse generator, which is common to
-* the rows and the replica and cancels in the code, and leaves the replica's
-* own stacks and RWL_R stages.
-.meas tran swing_per_ns param='swing_mv/pulse_ns'
+* read current of the replica
+* R's port current is averaged over a fixed window inside the shortest pulse.
+* The pulse rises at 60.31 to 60.50 ns over the corners and ends no earlier
+* than 61.64 ns at ff_hot, so the window holds the sixteen stacks and not the
+* pulse width that the generator sets.
+.meas tran window_charge integ i(vqr) from=61.15n to=61.55n
+.meas tran read_ua       param='window_charge/0.4n*1e6'
 .end
