@@ -51,6 +51,17 @@ xrow15 pulse ref low low low rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 xreplica rwlr0 rwlr1 rwlr2 rwlr3 rwlr4 rwlr5 rwlr6 rwlr7 rwlr8 rwlr9 rwlr10 rwlr11 rwlr12 rwlr13 rwlr14 rwlr15
 + r_port b vdd 0 fencol_replica
 vqr r r_port 0
+
+* charge counter
+* The port current rings from one time point to the next under the
+* trapezoidal rule, so its charge is read from the voltage of a 1 pF counter,
+* which is smooth. The counter is held at zero until 58 ns, because a large
+* offset would cost it its resolution.
+fcount 0 qcount vqr 1
+ccount qcount 0 1p
+sclear qcount 0 clear 0 counter_clear
+vclear clear 0 pwl(0 1 58n 1 58.15n 0)
+.model counter_clear sw(vt=0.5 ron=1 roff=1e15)
 xpre pre_b low a b r wbl wblb vdd 0 fencol_precharge
 xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 
@@ -58,7 +69,7 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 * reltol, as in bitline_step.
 .options reltol=1e-4
 .tran 0.2n 75n
-.save v(r) v(b) v(pulse) i(vqr)
+.save v(r) v(b) v(pulse) v(qcount)
 
 * swing of R after the pulse
 * R is read once the DAC's plates have settled to it, as they are sampled. At
@@ -77,6 +88,7 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 * The pulse rises at 60.31 to 60.50 ns over the corners and ends no earlier
 * than 61.64 ns at ff_hot, so the window holds the sixteen stacks and not the
 * pulse width that the generator sets.
-.meas tran window_charge integ i(vqr) from=61.15n to=61.55n
-.meas tran read_ua       param='window_charge/0.4n*1e6'
+.meas tran count_from find v(qcount) at=61.15n
+.meas tran count_to   find v(qcount) at=61.55n
+.meas tran read_ua    param='(count_to-count_from)*1e-12/0.4n*1e6'
 .end

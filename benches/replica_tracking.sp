@@ -58,16 +58,30 @@ xrow15 pulse ref inx 0   wen rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 * drawn array and drawn replica with their precharge
 * Each bitline reaches its block through a 0 V source that counts the charge
 * its stacks take. The charge on a block's own bitline wire and junctions,
-* about 3% of the node, stays inside the port on both sides and nearly cancels
-* in the ratio.
+* about 3% of the node, does not pass the port on either side and nearly
+* cancels in the ratio.
 xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wbl wblb a_port 0 vdd 0 fencol_array
 xreplica rwlr0 rwlr1 rwlr2 rwlr3 rwlr4 rwlr5 rwlr6 rwlr7 rwlr8 rwlr9 rwlr10 rwlr11 rwlr12 rwlr13 rwlr14 rwlr15
 + r_port b vdd 0 fencol_replica
+xpre pre_b wdata a b r wbl wblb vdd 0 fencol_precharge
 vqa a a_port 0
 vqr r r_port 0
-xpre pre_b wdata a b r wbl wblb vdd 0 fencol_precharge
+
+* charge counters
+* The port currents ring from one time point to the next under the
+* trapezoidal rule, so their charge is read from the voltage of a 1 pF
+* counter each, which is smooth. The counters are held at zero until 58 ns,
+* because a large offset would cost them their resolution.
+fcounta 0 qcounta vqa 1
+ccounta qcounta 0 1p
+scleara qcounta 0 clear 0 counter_clear
+fcountr 0 qcountr vqr 1
+ccountr qcountr 0 1p
+sclearr qcountr 0 clear 0 counter_clear
+vclear clear 0 pwl(0 1 58n 1 58.15n 0)
+.model counter_clear sw(vt=0.5 ron=1 roff=1e15)
 
 * DAC, comparator inputs and wires
 * The DAC samples R as in an operation. A and B carry the comparator's input
@@ -82,10 +96,10 @@ cwr  r 0 8f
 
 * The trip chain that ends the pulse is timed to a few ps only with a tighter
 * reltol, as in bitline_step. KLU with device bypass halves the run and moved
-* the charge ratio by under 0.01% at tt and sf_cold.
+* the charge ratio by under 0.1% at tt and sf_cold.
 .options reltol=1e-4 klu bypass=1
 .tran 0.2n 75n
-.save v(a) v(b) v(r) v(pulse) v(rwl0) i(vqa) i(vqr)
+.save v(a) v(b) v(r) v(pulse) v(rwl0) v(qcounta) v(qcountr)
 
 * step of A and swing of R in one pulse
 * The step is read as the wordline falls and R once the DAC's plates have
@@ -98,11 +112,13 @@ cwr  r 0 8f
 .meas tran swing_ratio param='swing_mv/(16*step_mv)'
 
 * charge taken through each block's bitline port
-.meas tran qa          integ i(vqa) from=59n to=74n
-.meas tran qr          integ i(vqr) from=59n to=74n
-.meas tran qa_fc       param='qa*1e15'
-.meas tran qr_fc       param='qr*1e15'
-.meas tran charge_ratio param='qr/(16*qa)'
+.meas tran counta_from find v(qcounta) at=59n
+.meas tran counta_to   find v(qcounta) at=74n
+.meas tran countr_from find v(qcountr) at=59n
+.meas tran countr_to   find v(qcountr) at=74n
+.meas tran qa_fc       param='(counta_to-counta_from)*1000'
+.meas tran qr_fc       param='(countr_to-countr_from)*1000'
+.meas tran charge_ratio param='qr_fc/(16*qa_fc)'
 .meas tran pulse_width trig v(pulse) val='vdd/2' rise=1 targ v(pulse) val='vdd/2' fall=1
 .meas tran pulse_ns    param='pulse_width*1e9'
 .end
