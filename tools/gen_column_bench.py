@@ -14,7 +14,7 @@ benches/pulse_trip.sp writes all ones and runs one full-scale operation, for
 the trip level, the swing of R and the sampled reference.
 benches/column_mismatch.sp is the short deck for mismatch samples: the
 stored-zero word (count 8) and counts 0, 7, 15 and 16, with A minus B before
-the last decision at counts 8, 15 and 16 for benches/mismatch_post.py.
+the last decision at counts 0, 7, 8, 15 and 16 for benches/mismatch_post.py.
 Run it again after changing a sequence: python3 tools/gen_column_bench.py
 """
 from pathlib import Path
