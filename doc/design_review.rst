@@ -513,3 +513,97 @@ assumed driver and wire sizes.
        and T.
      - Read in the datasheet.
 
+
+10. Findings of the review of the landed replica
+================================================
+
+The landing with the resized read stack and the drawn replica (02755d4) was
+read and run against the specification. Its findings are closed as listed
+below. G5 is left to the bank, and the repair of G6 to the comparator and DAC
+work, which its cause now guides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - G1
+     - The mismatch fix was shown only at tt and ss_cold, the mildest
+       corners, and the model sweep was never run to its end.
+     - serious
+     - ``make column-mismatch`` takes its corners from ``MISMATCH_CORNERS``
+       and prints the margin of every count it converts. At fs_hot and
+       ff_hot every code was exact in 16 of 16 samples, but count 15 sat
+       only 0.056 to 0.336 count from its last threshold. The model sweep
+       ran 10,000 draws a corner, and ``step_split`` at fs_hot gave an own
+       spread of 0.0096 and a common one of 0.0180.
+     - Runs X3 and MS2 of the datasheet, section 9.
+   * - G2
+     - The replica's only row measured the pulse generator, which is common
+       to the rows and the replica and cancels in the code.
+     - moderate
+     - ``replica_own_spread`` judges the sixteen stacks' read current inside
+       the pulse, at the two cold corners where it is largest (0.29% at
+       sf_cold against 0.37%). ``replica_tracking`` judges the replica's
+       charge against sixteen array rows in one pulse at every corner, and
+       the short-replica fault fails it.
+     - ``signoff/fencol_replica.toml``, ``signoff/fencol.toml``.
+   * - G3
+     - The sign-off took 351.7 CPU-minutes and 1 h 40 min on eight cores,
+       against CI's 120 minutes on a machine that may have two.
+     - serious
+     - KLU with device bypass in the whole-core, comparator offset and
+       butterfly decks, with the accuracy of each shown against reltol
+       1e-4. The thresholds and levels of ``dac_levels`` are read in the
+       column bench's own operations and the deck is gone. The replica
+       fault fails a short deck. Butterflies are swept in 2 mV steps.
+     - CI's CPU time and the run pinned to two cores, README section 7.
+   * - G4
+     - The datasheet quoted the circuit before the resize.
+     - moderate
+     - The crossings were run again, the plots drawn from the latest
+       sign-off, and every figure names its run.
+     - Runs S3 and C3 of the datasheet.
+   * - G5
+     - With the array's RBLB tied, a wordline's load follows the data, which
+       matters in the bank's far column.
+     - moderate
+     - Left to the bank's slice, which runs the far column under the worst
+       templates.
+     - Not built (bank).
+   * - G6
+     - At the hot corners the top codes sit off centre, so the comparator's
+       offset reaches the short side of count 15.
+     - serious
+     - The cause is the DAC, not the step. On the transistors the array's
+       step is straight within 0.037 count at every corner, while the DAC's
+       count is 2.0% short of the array's at ff_hot and 1.6% at fs_hot
+       (+0.1% at tt, +1.9% at ss_cold). Plate p of each unshared capacitor
+       is lifted up to 103 mV above VDD at isolation, and its charge leaks
+       through the channels of the three off pfet switches on that plate
+       until its share (-2.1% across the last 1u capacitor at ff_hot), and
+       the lift itself couples through the plate capacitances. Together
+       they put the 15.5 threshold 0.36 count low at ff_hot and 0.32 at
+       fs_hot. The repair (no lift on plate p, and C_R's non-MIM part made
+       smaller or to track the capacitor corner) belongs to the comparator
+       and DAC work. The model's step droop, fitted from the count-0 to
+       count-1 step, is negative at every corner and stands in for the DAC's
+       short count, so the model sweep's hot-corner rates read low; it is
+       listed in ``signoff/pending``.
+     - ``model_agreement`` at the five corners with the levels before every
+       decision, the model rerun without droop and without lift, and scratch
+       decks of the voltage across each held capacitor (run G6 of the
+       datasheet); the column bench now prints every count's levels at
+       every corner.
+   * - G7
+     - The row driver added 1.8 fF to each wordline for the wire across the
+       array and the replica, which their extractions already carry.
+     - moderate
+     - Each wordline gets 0.3 fF for the route from the driver to its
+       block's edge. The first operation after writing sixteen ones with
+       every input high fell from 10.25 to 9.97 pJ at tt.
+     - ``pulse_trip`` operation 0 at tt; the energy row in run S3.

@@ -617,3 +617,25 @@ at once with "More than 99 function calls to par()", because each level was
 one ``find par('(v(a)-v(b))*1000')`` measure and the deck held over 100 of
 them. Each level is now two ``find`` measures and a parameter, and no measure
 of the column deck calls par().
+
+28. Held reference lost from the lifted plate p at the hot corners
+==================================================================
+
+In the whole-column mismatch run at fs_hot and ff_hot (run X3 of the
+datasheet) every code was exact, but count 15 sat only 0.056 to 0.336 count
+from its last threshold, against 0.5 when centred, and the model sweep put
+count 15 off in 238 of 10,000 draws at fs_hot. The step's droop toward the
+bottom of A's swing was suspected. On the transistors (``model_agreement``
+at the five corners with the levels before every decision) the array's step
+is straight within 0.037 count, and the DAC's count is instead 2.0% short of
+the array's at ff_hot and 1.6% at fs_hot. From isolation to its own share,
+each unshared capacitor loses voltage through the channels of the three off
+pfet switches on its lifted plate p (-0.64% across the 4u capacitor and
+-2.11% across the last 1u at ff_hot, -3.39% at fs_hot, within 0.1% at tt and
+ss_cold). Item 11 counted only the difference of the charge into A and into
+B (-0.0017 count) and missed this loss across the capacitor. The loss and
+the lift's coupling through the plate capacitances put the 15.5 threshold
+0.36 count low at ff_hot and 0.32 at fs_hot. No change was made here. The
+repair, no lift on plate p and a C_R that tracks the capacitor corner, is
+left to the comparator and DAC work, and the top codes' margin stands as
+recorded.
