@@ -630,23 +630,108 @@ were run again with the same seeds, which repeated samples 1 to 3 exactly.
      - 0.41 to 0.53
      - 0.25 to 0.48
 
-Before the read stack was resized (run [X1], array extracted, replica
-schematic), ss_cold sample 5 read counts 15 and 16 one low, and the margin at
-count 16 ran down to 0.07 count.
+The same deck at fs_hot and ff_hot (run [X3], 8 samples each, at 5de0075)
+also prints the margin of counts 0, 7 and 15. Every code was exact in all 16
+samples, with no error flag. The table below gives the margins in counts of
+the fifth decision's own scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 15 15 15 16 15
+
+   * - Corner
+     - Exact
+     - Count 0
+     - Count 7
+     - Count 8
+     - Count 15
+     - Count 16
+   * - fs_hot
+     - 8 of 8
+     - 0.63 to 0.68
+     - 0.39 to 0.49
+     - 0.46 to 0.61
+     - 0.068 to 0.336
+     - 0.66 to 0.93
+   * - ff_hot
+     - 8 of 8
+     - 0.57 to 0.63
+     - 0.39 to 0.49
+     - 0.56 to 0.66
+     - 0.056 to 0.233
+     - 0.77 to 0.94
+
+Counts 15 and 16 take the same path to the fifth decision, so their margins
+add to one, and the wide margin at count 16 hides a thin one at count 15. The
+smallest, 0.056 count (0.96 mV) at ff_hot, is under half the comparator's
+offset sigma there. Before the read stack was resized (run [X1], array
+extracted, replica schematic), ss_cold sample 5 read counts 15 and 16 one low.
+
+The top thresholds sit low at the hot corners because of the DAC, not the
+step. On the transistors without mismatch (run [G6], ``model_agreement`` at
+the five corners with the levels before every decision) the array's step is
+straight within 0.037 count, while the DAC's count is 2.0% short of the
+array's at ff_hot and 1.6% at fs_hot, against +0.1% at tt and +1.9% at
+ss_cold. Plate p of each unshared capacitor sits up to 103 mV above VDD after
+isolation, and its charge leaks through the off pfet switches on that plate
+until its share (2.1% of the last 1u capacitor's voltage at ff_hot). With the
+lift's coupling through the plate capacitances this puts the 15.5 threshold
+0.36 count low at ff_hot and 0.32 count at fs_hot, which is why count 15 is
+the thinnest. The table below gives the smaller distance of B minus A from
+the ideal threshold before decisions 4 and 5, in mV, at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Count
+     - Transistors
+     - Model
+     - Model without droop
+     - Model without lift
+   * - 13
+     - 3.79
+     - 6.80
+     - 6.50
+     - 8.02
+   * - 14
+     - 3.41
+     - 5.98
+     - 6.57
+     - 8.59
+   * - 15
+     - 2.47
+     - 4.65
+     - 7.10
+     - 7.98
+   * - 16
+     - 14.88
+     - 13.89
+     - 7.28
+     - 10.56
+
+The model's fitted step droop is negative at every corner, because it is
+taken from the step between counts 0 and 1, so the model grows its step
+where the transistors shorten the DAC's count. It places count 15 farther
+from its threshold than the transistors do (4.65 against 2.47 mV at ff_hot),
+and the sweep's rates below read low at the hot corners.
 
 The real-number model was swept over mismatch draws with one pulse-generator
 term common to the sixteen rows and the replica, each row's own term, and the
-replica's own term as the mean of sixteen (``make model-sweep``). The own
-spread is the within-sample spread of the sixteen steps under one generator
-(``step_split``, 10 samples), and the common term makes up the rest of
-``array_step``'s spread. Its docstring lists where these spreads still
-overstate or understate the column's. A trial of 500 draws at tt, at beefc6f
-with the 0.42/0.15 row drivers, put no code off (own spread 0.0096, common
-0.0158, offset 2.04 mV, so at most 0.6% of draws at 95% confidence). A full
-run of 10,000 draws a corner at b27b579, with the resized drivers, was
-started and stopped before its ``step_split`` runs ended, to leave the cores
-to the sign-off. The rate of draws with a code off at the final circuit is
-therefore not measured at any corner yet.
+replica's own term as the mean of sixteen (``make model-sweep``, run [MS2],
+10,000 draws a corner). The own spread is the within-sample spread of the
+sixteen steps under one generator (``step_split``, 10 samples), and the
+common term makes up the rest of ``array_step``'s spread. The table below
+gives each corner's rates and the counts that carry the misses.
+
+@@SWEEP_TABLE@@
+
+Every corner is far above the bank's 1.5e-4 a column. At the hot corners the
+misses sit at counts 12 to 15 and read high, as the low top thresholds
+predict. With the offset alone and the transistors' levels, count 15 would be
+off in about 14% of columns at ff_hot and 11% at fs_hot by estimate, which the
+16 exact samples of run [X3] make unlikely but do not exclude. The repair of
+the DAC's count belongs to the comparator and DAC work.
 
 Run [MS1], with each row drawn apart at the full spread of ``array_step``
 and the 0.42/0.15 access device, put a code off in 14% (tt) to 33% (fs_hot)
@@ -656,10 +741,11 @@ of its 10,000 draws a corner.
 =============
 
 Each block's shortest bench was run once outside CI at four crossings of the
-specification's ranges (``make crossings``, ``tools/crossings.toml``). The DC
-benches keep their 30 samples and the transient benches run on nominal
-devices. The table below is from run [C1], with the ``bitline_step`` row from
-run [C2].
+specification's ranges (``make crossings``, ``tools/crossings.toml``, run
+[C3] at 5b3e54f, array and replica extracted). The DC benches keep their 30
+samples and the transient benches run on nominal devices. The table below
+gives the figures, with those of run [C1] and [C2] of the circuit before
+the read stack was resized in brackets where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -676,42 +762,52 @@ run [C2].
      - 636
      - 650
    * - read_snm, lowest of 30 (mV)
-     - 636
-     - 588
-     - 636
-     - 655
+     - 626 (636)
+     - 578 (588)
+     - 626 (636)
+     - 644 (655)
    * - write_margin, lowest of 30 (mV)
-     - 569
-     - 513
-     - 569
-     - 578
+     - 558 (569)
+     - 496 (513)
+     - 558 (569)
+     - 558 (578)
    * - comparator_delay, rise / fall (ns)
      - 1.83 / 1.73
      - 1.50 / 1.44
      - 1.83 / 1.73
      - 1.12 / 1.08
    * - bitline_step, step_droop (%)
-     - 1.34
-     - 2.31
-     - 1.31
-     - 1.55
+     - 0.13 (1.34)
+     - 0.76 (2.31)
+     - 0.16 (1.31)
+     - 0.38 (1.55)
    * - pulse_trip, swing of R (mV)
-     - 553
-     - 440
-     - 586
-     - 508
+     - 571 (553)
+     - 445 (440)
+     - 608 (586)
+     - 510 (508)
    * - pulse_trip, reference error (%)
-     - -0.30
+     - -0.38 (-0.30)
      - -0.31
-     - +0.02
-     - -0.31
+     - -0.04 (+0.02)
+     - -0.32 (-0.31)
    * - pulse_trip, pulse (ns)
-     - 2.81
-     - 1.79
-     - 2.53
-     - 1.73
+     - 2.65 (2.81)
+     - 1.82 (1.79)
+     - 2.40 (2.53)
+     - 1.75 (1.73)
+   * - replica_tracking, charge ratio
+     - 0.996
+     - 0.998
+     - 0.994
+     - 1.000
 
 Every row of the specification and of the project holds at the crossings.
+The read and write margins are 10 to 20 mV lower than in run [C1], which ran
+before the changes to the read stack, the precharge block and the loaded
+cell. Which change moved them was not traced, and every sample stays far
+above its limit. The step droop is smaller with the 0.84/0.30 access device.
+The run took 1071 s of wall time on one core.
 
 11. Real-number model
 =====================
@@ -892,6 +988,41 @@ Every figure in this datasheet comes from one of the runs below.
    * - Run
      - Command
      - Tree
+   * - S3
+     - ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
+       (``taskset -c 0,1``): pytest and ``signoff run`` on
+       ``signoff/fencol.toml``, ``signoff/fencol_array.toml`` and
+       ``signoff/fencol_replica.toml``, array and replica extracted
+     - clean clone of 5b3e54f
+   * - K1
+     - ``signoff sim -j 1`` of ``column``, ``pulse_trip``,
+       ``model_agreement``, ``model_corners``, ``comparator_offset`` (30
+       samples), ``bitline_step`` (30 samples), ``replica_swing`` (30
+       samples at fs_hot) and the butterflies, at tt and ss_cold, each with
+       and without ``.options klu bypass=1`` and, where a figure moved, with
+       the default solver at reltol 1e-4
+     - 79ddda8 for ``column``, c23a70b for the rest
+   * - P2
+     - ``signoff sim signoff/fencol.toml pulse_trip --corner tt``, with the
+       row driver's wordline loads cut to 0.3 fF
+     - 0d42702
+   * - X3
+     - ``make column-mismatch MISMATCH_CORNERS=fs_hot,ff_hot MISMATCH_JOBS=1
+       SAMPLES=8``
+     - 5de0075
+   * - G6
+     - ``signoff sim -j 1 signoff/fencol.toml model_agreement`` at the five
+       corners, the model rerun with its step droop and its plate lifts set
+       to zero, and scratch decks of the voltage across each held capacitor
+     - 5de0075
+   * - MS2
+     - ``python3 tools/model_sweep.py --corners CORNER --draws 10000``, one
+       corner at a time
+     - c23a70b, with the wordline loads before 0d42702
+   * - C3
+     - ``make crossings`` (DC benches with 30 samples, transient benches
+       and ``replica_tracking`` without mismatch)
+     - 5b3e54f
    * - S2
      - ``.ci/run`` (``make test``: pytest and ``signoff run`` on
        ``signoff/fencol.toml``, ``signoff/fencol_array.toml`` and
@@ -954,8 +1085,11 @@ Every figure in this datasheet comes from one of the runs below.
        ``comparator_offset`` and ``array_step`` at 30 samples a corner)
      - d54fdf8, whose circuit and logic equal 2274150's
 
-The circuit under ``spice/`` and ``layout/`` is the same in runs S2 and X2
-(b27b579 on). Runs S1, B1, P1, E1, X1, C1, C2, FR1, M1, M2 and MS1 describe
+The circuit of run S3 differs from that of runs K1, X3, G6 and MS2 only in
+the row driver's wordline loads (0d42702), and from that of S2 also in the
+tracking and read-current measures of the replica decks, which add no
+device to the circuit. The circuit under ``spice/`` and ``layout/`` is the
+same in runs S2 and X2 (b27b579 on). Runs S1, B1, P1, E1, X1, C1, C2, FR1, M1, M2 and MS1 describe
 the earlier circuit, with the 0.42/0.15 access device, the array's RBLB held
 at VDD and the replica schematic, and are kept for comparison. The plots are drawn by ``doc/plots.py`` (``make plots``) from the
 run folders of [S1], with the waveforms of [P1].
