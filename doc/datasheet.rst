@@ -724,7 +724,38 @@ sixteen steps under one generator (``step_split``, 10 samples), and the
 common term makes up the rest of ``array_step``'s spread. The table below
 gives each corner's rates and the counts that carry the misses.
 
-@@SWEEP_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 10 12 14 16 22
+
+   * - Corner
+     - Step sigma/mean
+     - Own
+     - Common
+     - Offset sigma (mV)
+     - Draws with a code off
+     - Counts most off (draws)
+   * - tt
+     - 0.0167
+     - 0.0083
+     - 0.0145
+     - 2.041
+     - 0.40%
+     - 7 (33), 6 (31), 8 (22)
+   * - ff_hot
+     - 0.0179
+     - 0.0070
+     - 0.0164
+     - 2.331
+     - 3.03%
+     - 15 (282), 14 (82), 13 (21)
+   * - fs_hot
+     - 0.0205
+     - 0.0096
+     - 0.0180
+     - 1.919
+     - 2.79%
+     - 15 (239), 14 (83), 13 (44)
 
 Every corner is far above the bank's 1.5e-4 a column. At the hot corners the
 misses sit at counts 12 to 15 and read high, as the low top thresholds

@@ -117,13 +117,18 @@ holds a feedback amplifier or a self-biased circuit, so no stability or
 start-up run applies. CI prints `signoff/pending`.
 
 Mismatch of the whole conversion is run outside CI. `make column-mismatch`
-(8 samples at tt and at ss_cold, both blocks extracted, at b27b579) converted
-every count exactly in all 16 samples, with margins of 0.41 to 0.58 count at
-count 8 and 0.25 to 0.65 count at count 16 (0.5 when centred). The model sweep with one pulse-generator
-term common to the rows and the replica is described in section 9 of the
-datasheet. Its full run at the final circuit was stopped unfinished to leave
-the cores to the sign-off, so the rate of draws with a code off is not
-measured here.
+converted every count exactly in 8 samples at each of tt and ss_cold (run X2
+of the datasheet, b27b579) and of fs_hot and ff_hot (run X3, 5de0075), both
+blocks extracted. At the hot corners count 15 sits only 0.056 to 0.336 count
+from its last threshold (0.5 when centred), because the DAC's count is 2.0%
+short of the array's at ff_hot and 1.6% at fs_hot. Plate p of each unshared
+capacitor is lifted above VDD after isolation and leaks through its off
+switches until its share, which puts the top threshold 0.36 count low at
+ff_hot (datasheet section 9, run G6). The model sweep (run MS2, 10,000 draws
+a corner) put a code off in @@SWEEP_RATES@@, every corner far above the
+bank's 1.5e-4 a column, and the model reads low at the hot corners because
+its fitted step droop stands in for the DAC's short count. Centring the top
+codes belongs to the comparator and DAC work.
 
 ## 4. Layout
 
@@ -210,37 +215,110 @@ The targets below run outside CI and leave their tables under `build/`.
 | `make netlists`, `make tables` | Regenerates the array, replica, core and bench netlists, and the gm/ID and delay tables |
 
 CI (`.ci/run`) installs make and python3-venv where they are missing and runs
-`make test`. The testbenches of the sign-off are listed below with the time
-ngspice reports for its runs, summed over them, in run S2 (`.ci/run` on a
-clean clone of a4eb653 on the 8-core build machine, with other jobs niced
-beside it). On this machine the same `dac_levels` run of the earlier commit
-e7b452c took 6.4 minutes at tt, against the 3 minutes recorded for it in that
-commit's CI, so the machine runs these benches about 2.1 times slower than
-the one of the earlier table.
+`make test`.
 
-| Bench | Purpose | Runs | Time |
-|---|---|---|---|
-| `column` | Whole core with the SAR logic in d_cosim: template write, readback, every count | 5 | 170 min |
-| `array_step` | One-row step on the drawn array, row farthest from the taps | 150 | 48 min |
-| `dac_levels` | A minus B before each decision, threshold positions | 5 | 31 min |
-| `model_agreement`, `model_corners` | Model parameters from block decks, the model against the transistor core | 7 | 38 min |
-| `replica_swing` | Swing of R on the drawn replica, 30 samples at tt and fs_hot | 60 | 15.5 min |
-| `bitline_step` | One-row step and its droop at VDD - 0.55 V | 35 | 15 min |
-| `pulse_trip` | Trip level, swing of R, sampled reference, waveforms of one operation | 5 | not printed |
-| `write_margin`, `read_snm`, `hold_snm` and their cross-checks | Butterflies, 30 samples a corner, DC | 465 | under 2 min for the cross-checks, not printed for the rest |
-| `comparator_offset`, `comparator_delay` | Slow differential ramp, decision time | 35 | not printed for the ramp, 0.1 min for the delay |
-| faults | `first_threshold`, `comparator_offset`, `logic_bench` and array LVS on patched copies | 37 | about 45 min by estimate (five `dac_levels` runs and 30 `comparator_offset` runs) |
+## 7. Testbenches and CI time
 
-In run S2 the array's configuration took 1454 s of spec checks and the
-replica's 954 s, and `signoff/fencol.toml` took 3711 s for its 29 spec rows
-before its faults. The benches above sum to about 380 minutes here, well
-over the 200 CPU-minute budget of CI, mostly because every bench runs about
-2.1 times slower on this machine and the column bench now holds two
-extracted blocks. Run S2 printed SIGNOFF PASS for all three configurations
-and took 1 h 40 min of wall time and 351.7 CPU-minutes (user 20825 s plus
-sys 276 s from `/usr/bin/time`), over the 200 CPU-minute budget.
+The testbenches of the sign-off are listed below with their runs in one whole
+sign-off.
 
-## 7. Files
+| Bench | Purpose | Runs |
+|---|---|---|
+| `column` | Whole core with the SAR logic in d_cosim: template write, readback, every count, A minus B before every decision, threshold positions, one count's charge | 5 |
+| `array_step` | One-row step on the drawn array, row farthest from the taps | 150 |
+| `model_agreement`, `model_corners` | Model parameters from block decks, the model against the transistor core | 6 |
+| `pulse_trip` | Trip level, swing of R, sampled reference, waveforms of one operation | 5 |
+| `replica_swing` | Swing and read current of the drawn replica, 30 samples at tt, fs_hot, ss_cold and sf_cold | 120 |
+| `replica_tracking` | Charge of the sixteen replica rows against sixteen array rows in one pulse, without mismatch | 5 |
+| `bitline_step` | One-row step and its droop at VDD - 0.55 V | 35 |
+| `write_margin`, `read_snm`, `hold_snm` and their cross-checks | Butterflies, 30 samples a corner, DC | 465 |
+| `comparator_offset`, `comparator_delay` | Slow differential ramp, decision time | 35 |
+| faults | `replica_tracking`, `comparator_offset`, `logic_bench` and array LVS on patched copies | 36 |
+
+The table below is written by `make bench-times RUN="..."` from the run
+folders that `make test` leaves, and says so in its first line. It sums the
+time that ngspice prints for each of its runs.
+
+<!-- bench-times begin: written by tools/bench_times.py -->
+<!-- bench-times end -->
+
+### 7.1 CI's time
+
+CI has 120 minutes on the submitting machine, which may have two cores, so
+the whole of `.ci/run` on a clean clone must stay under 200 CPU-minutes and
+100 minutes of wall time on two cores. The table below gives the measured
+runs, each as `/usr/bin/time` reported it (CPU time is user plus system).
+
+| Run | Commit | Machine | Wall | CPU |
+|---|---|---|---|---|
+@@CI_TABLE@@
+
+The reference for the CPU time is one `column` run at tt of 02755d4 on this
+machine (`make column` on a clean clone, started at the beginning of the work
+beside other jobs): 1494 CPU-seconds (ngspice printed 1515 s elapsed), so
+nine times it is 224 CPU-minutes.
+
+### 7.2 Solver options
+
+The whole-core decks (`column`, `pulse_trip`, `column_mismatch` and the
+model's core decks), `comparator_offset` and the three butterfly decks run
+with `.options klu bypass=1`. Each changed bench was run at tt and ss_cold
+with and without the options, and where a figure moved by more than 0.5%
+(energy), 0.02 count (thresholds), 0.2 mV (A minus B) or 0.2% (steps,
+spreads and swings) both were compared against a run with the default solver
+at reltol 1e-4. A bench keeps the options only where they are no further
+from that reference than the default. The table below gives every judged
+figure. All runs are on the schematic core with the array and the replica
+extracted, at commit 79ddda8 for the column and c23a70b for the rest, before
+the row driver's wordline loads were cut (0d42702). CPU is the user time of
+the whole `signoff sim` command on the loaded build machine.
+
+| Bench | Corner | Figure | Default | KLU and bypass | Default at reltol 1e-4 | CPU, default and KLU |
+|---|---|---|---|---|---|---|
+| `column` | tt | every code (34 operations) | same | same | same | 1783, 998 s |
+| | | energy of the costliest operation | 9.766 pJ | 9.795 pJ | 9.786 pJ | |
+| | | first threshold | 7.5351 | 7.5367 | 7.5383 counts | |
+| | | A minus B before each decision, 90 levels | largest change 0.57 mV | | rms from the reference 0.124 and 0.176 mV, largest 0.57 and 0.54 mV | |
+| `column` | ss_cold | every code | same | same | same | 1572, 968 s |
+| | | energy | 7.953 pJ | 7.960 pJ | 8.025 pJ | |
+| | | first threshold | 7.5604 | 7.5616 | 7.5604 counts | |
+| | | A minus B before each decision | largest change 0.51 mV | | rms from the reference 0.146 and 0.177 mV, largest 0.66 and 0.76 mV | |
+| `pulse_trip` | tt | swing of R | 515.94 mV | 518.71 mV | 517.68 mV | 160, 96 s |
+| | | sampled reference error | 0.016% | 0.031% | 0.014% | |
+| | | pulse width | 1.8606 ns | 1.8697 ns | 1.8664 ns | |
+| `pulse_trip` | ss_cold | swing of R | 535.00 mV | 535.94 mV | 536.51 mV | 129, 74 s |
+| | | sampled reference error | -0.939% | -0.965% | -0.974% | |
+| | | pulse width | 2.9234 ns | 2.9266 ns | 2.9323 ns | |
+| `model_agreement` | tt | largest model difference | 0.2248 | 0.2156 counts | not run, change under 0.02 | 1091, 516 s |
+| `model_agreement` | ss_cold | largest model difference | 0.1939 | 0.1685 counts | 0.1760 counts | 1313, 595 s |
+| `model_corners` | tt, ss_cold | largest code error | 0, 0 | 0, 0 | | 255, 156 s at tt |
+| `comparator_offset` | tt | offset sigma, 30 samples | 2.0410 mV | 2.0440 mV | not run, change 0.15% | 506, 468 s |
+| `hold_snm`, `read_snm`, `write_margin` | tt, ss_cold | margins | 701.74, 701.74, 631.25 mV at tt | the same to 0.01 mV | | 16.6, 12.2 s for the three at tt |
+
+Every code was the same in all three runs of each corner. With the options
+the column's judged figures (energy and the first threshold) lie as close to
+the reference as the default's or closer, except the first threshold at
+ss_cold, 0.0012 count from it against 0.00001 count, far inside the 0.02
+count that the comparison allows. The 90 decision levels lie slightly further
+from the reference in rms (0.176 against 0.124 mV at tt, 0.177 against
+0.146 mV at ss_cold), under 0.8 mV everywhere against a last half count of
+about 6 mV. No row judges those levels in this bench, and
+`model_agreement`, which judges its own deck's levels against the model,
+lies closer to its reference with the options. The column keeps the
+options, which take 40 to 45% of its CPU time away.
+
+`array_step` keeps the default solver, because the options did not make it
+faster (11.4 against 11.9 s at tt). `bitline_step` and `replica_swing`
+keep it too, because the options moved their 30-sample spreads at tt and
+fs_hot by 0.75% and 0.32% (0.013511 against 0.013411, 0.016949 against
+0.016895), and both decks already run at reltol 1e-4, so the default is the
+reference. `comparator_delay` keeps it because the options moved the
+decision time by 0.6% for 0.3 s. The butterflies read the same margins with
+the options, and their sweep went from 1 mV to 2 mV steps, which read the
+lowest of 30 samples within 0.01 mV (543.30 mV hold and 532.79 mV read at
+sf_cold, 294.19 mV write at fs_hot, both steps) in 40% less time.
+
+## 8. Files
 
 The table below lists the parts of the tree.
 
