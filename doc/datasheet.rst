@@ -489,14 +489,14 @@ margin.
 8. Mismatch and noise
 =====================
 
-The spreads of the one-row step, of the swing of R and of the comparator
-offset are given below for 30 fixed-seed mismatch samples. ``array_step`` is
-the extracted array alone, row 0, and ``replica_swing`` the extracted replica
-with its sixteen row drivers and the pulse generator (run [S2], the sign-off
-at a4eb653 with the 0.84/0.30 access device and the resized drivers). The
-offset is from a slow differential ramp through the comparator with its real
-loads (schematic). The row before the resize is given for comparison (run
-[S1], 0.42/0.15 access device).
+The spreads of the one-row step, of the replica and of the comparator offset
+are given below for 30 fixed-seed mismatch samples. ``array_step`` is the
+extracted array alone, row 0, and ``replica_swing`` the extracted replica
+with its sixteen row drivers and the pulse generator, from which it takes
+both the swing of R and the read current of the sixteen stacks inside the
+pulse (run [S3]). The offset is from a slow differential ramp through the
+comparator with its real loads (schematic). The row before the resize is
+given for comparison (run [S1], 0.42/0.15 access device).
 
 .. list-table::
    :header-rows: 1
@@ -508,36 +508,49 @@ loads (schematic). The row before the resize is given for comparison (run
      - ff_hot
      - sf_cold
      - fs_hot
-   * - array_step, sigma/mean (S2)
-     - 0.0167
-     - 0.0168
-     - 0.0179
-     - 0.0168
-     - 0.0205
+   * - array_step, sigma/mean (S3)
+     - 0.0171
+     - 0.0166
+     - 0.0174
+     - 0.0165
+     - 0.0201
    * - array_step, sigma/mean before the resize (S1)
      - 0.043
      - 0.060
      - 0.053
      - 0.054
      - 0.063
-   * - replica_swing, sigma/mean (S2)
-     - 0.0137
+   * - replica_swing, swing of R, sigma/mean (S3)
+     - 0.0136
      -
      -
      -
-     - 0.0169
+     - 0.0158
+   * - replica_swing, read current inside the pulse, sigma/mean (S3)
+     -
+     - 0.00264
+     -
+     - 0.00295
+     -
    * - Comparator offset sigma (mV)
-     - 2.04
+     - @@OFF_TT@@
      - 1.74
      - 2.33
      - 1.83
      - 1.92
 
-The replica's row runs at tt and fs_hot in CI. At all five corners, with the
-0.42/0.15 drivers of the earlier commit 51af42e, it read 0.0156, 0.0222,
-0.0154, 0.0155 and 0.0223, so fs_hot was the largest (run [R1]). The offsets
-at the corners other than tt come from run [MS1]. The histograms below are
-the samples at tt of run [S1].
+The replica's swing row runs at tt and fs_hot in CI, where it was largest
+with 30 samples at every corner (run [R1]). That swing mostly follows the
+pulse generator, which is common to the rows and the replica and cancels in
+the code, so the replica's own row judges the read current of its sixteen
+stacks in a window inside the pulse, against 0.37% (a row's own 1.5% over
+the square root of sixteen). With 30 samples at every corner (run [R2]) it
+read 0.21% (tt), 0.26% (ss_cold), 0.18% (ff_hot), 0.29% (sf_cold) and 0.26%
+(fs_hot), so the row runs at the two cold corners. ``replica_tracking`` holds
+the replica's charge against sixteen times one array row's in the same
+pulse, without mismatch, within 0.98 to 1.02 at every corner. The offsets at
+the corners other than tt come from runs [MS1] and [MS2], which agree where
+both ran. The histograms below are the samples at tt of run [S3].
 
 .. image:: fencol_mismatch.png
    :width: 80%
@@ -1064,6 +1077,11 @@ Every figure in this datasheet comes from one of the runs below.
        ``signoff/fencol.toml`` and ``signoff/fencol_array.toml``), before
        the read stack was resized and the replica drawn
      - clean clone of 2274150
+   * - R2
+     - ``signoff sim -j 1 signoff/fencol_replica.toml replica_swing
+       --samples 30``, one corner at a time, read current from 0.9 ns after
+       the pulse rises until it falls
+     - daa273f, with the wordline loads before 0d42702
    * - R1
      - ``signoff sim -j 4 signoff/fencol_replica.toml replica_swing --corner
        tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30``
