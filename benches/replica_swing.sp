@@ -62,11 +62,6 @@ ccount qcount 0 1p
 sclear qcount 0 clear 0 counter_clear
 vclear clear 0 pwl(0 1 58n 1 58.15n 0)
 .model counter_clear sw(vt=0.5 ron=1 roff=1e15)
-
-* pulse delayed by 0.9 ns through an ideal line, to open the window
-epulse pulse_copy 0 pulse 0 1
-tpulse pulse_copy 0 pulse_late 0 z0=50 td=0.9n
-rpulse pulse_late 0 50
 xpre pre_b low a b r wbl wblb vdd 0 fencol_precharge
 xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 
@@ -74,7 +69,7 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 * reltol, as in bitline_step.
 .options reltol=1e-4
 .tran 0.2n 75n
-.save v(r) v(b) v(pulse) v(pulse_late) v(qcount)
+.save v(vdd) v(r) v(b) v(pulse) v(qcount)
 
 * swing of R after the pulse
 * R is read once the DAC's plates have settled to it, as they are sampled. At
@@ -89,13 +84,23 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 .meas tran pulse_ns  param='pulse_width*1e9'
 
 * read current of the replica
-* R's port current is averaged from 0.9 ns after the pulse rises until it
-* falls. The start leaves out the first fast transient, whose charge moved by
-* up to 0.4% with the time step at ss_cold, and the window holds the sixteen
-* stacks and not the pulse width that the generator sets.
-.meas tran window_from when v(pulse_late)='vdd/2' rise=1
-.meas tran window_to   when v(pulse)='vdd/2' fall=1
-.meas tran count_from  find v(qcount) when v(pulse_late)='vdd/2' rise=1
-.meas tran count_to    find v(qcount) when v(pulse)='vdd/2' fall=1
-.meas tran read_ua     param='(count_to-count_from)*1e-12/(window_to-window_from)*1e6'
+* R's port current is averaged from 0.9 to 1.3 ns after the pulse rises. The
+* window closes inside the shortest pulse (1.33 ns at ff_hot), so it holds the
+* sixteen stacks and not the pulse width that the generator sets. It opens
+* after the first fast transient, whose charge moved by up to 0.4% with the
+* time step at ss_cold. The window is placed in a control block, because a
+* measure cannot take its time from another.
+.control
+run
+let half = 0.5 * v(vdd)[0]
+meas tran pulse_start when v(pulse)=$&half rise=1
+let window_open = pulse_start + 0.9e-9
+let window_close = pulse_start + 1.3e-9
+meas tran count_from find v(qcount) at=$&window_open
+meas tran count_to find v(qcount) at=$&window_close
+let read_ua = (count_to - count_from) * 1e-12 / 0.4e-9 * 1e6
+print read_ua
+rusage time
+quit
+.endc
 .end
