@@ -46,7 +46,7 @@ xrow13 pulse ref low low low rwl13 rwlr13 wwl13 vdd 0 fencol_rowdrv
 xrow14 pulse ref low low low rwl14 rwlr14 wwl14 vdd 0 fencol_rowdrv
 xrow15 pulse ref low low low rwl15 rwlr15 wwl15 vdd 0 fencol_rowdrv
 
-* drawn replica with its precharge and the DAC sampling R
+* drawn replica
 * R reaches the replica through a 0 V source that counts its read current.
 xreplica rwlr0 rwlr1 rwlr2 rwlr3 rwlr4 rwlr5 rwlr6 rwlr7 rwlr8 rwlr9 rwlr10 rwlr11 rwlr12 rwlr13 rwlr14 rwlr15
 + r_port b vdd 0 fencol_replica
@@ -62,6 +62,8 @@ ccount qcount 0 1p
 sclear qcount 0 clear 0 counter_clear
 vclear clear 0 pwl(0 1 58n 1 58.15n 0)
 .model counter_clear sw(vt=0.5 ron=1 roff=1e15)
+
+* precharge and the DAC sampling R
 xpre pre_b low a b r wbl wblb vdd 0 fencol_precharge
 xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 
@@ -89,7 +91,9 @@ xdac vdd 0 0 0 0 0 0 0 0 0 0 0 0 a b r vdd 0 fencol_cdac
 * sixteen stacks and not the pulse width that the generator sets. It opens
 * after the first fast transient, whose charge moved by up to 0.4% with the
 * time step at ss_cold. The window is placed in a control block, because a
-* measure cannot take its time from another.
+* measure cannot take its time from another. The block ends ngspice itself,
+* which would otherwise run the deck a second time, and prints the analysis
+* time first.
 .control
 run
 let half = 0.5 * v(vdd)[0]
