@@ -526,12 +526,12 @@ given for comparison (run [S1], 0.42/0.15 access device).
      -
      -
      - 0.0158
-   * - replica_swing, read current inside the pulse, sigma/mean (S3)
-     -
-     - 0.00264
-     -
-     - 0.00295
-     -
+   * - replica_swing, read current inside the pulse, sigma/mean (R3)
+     - 0.0020
+     - 0.0031
+     - 0.0017
+     - 0.0027
+     - 0.0026
    * - Comparator offset sigma (mV)
      - @@OFF_TT@@
      - 1.74
@@ -543,12 +543,17 @@ The replica's swing row runs at tt and fs_hot in CI, where it was largest
 with 30 samples at every corner (run [R1]). That swing mostly follows the
 pulse generator, which is common to the rows and the replica and cancels in
 the code, so the replica's own row judges the read current of its sixteen
-stacks in a window inside the pulse, against 0.37% (a row's own 1.5% over
-the square root of sixteen). With 30 samples at every corner (run [R2]) it
-read 0.21% (tt), 0.26% (ss_cold), 0.18% (ff_hot), 0.29% (sf_cold) and 0.26%
-(fs_hot), so the row runs at the two cold corners. ``replica_tracking`` holds
-the replica's charge against sixteen times one array row's in the same
-pulse, without mismatch, within 0.98 to 1.02 at every corner. The offsets at
+stacks in a window 0.9 to 1.3 ns after the pulse rises, inside the shortest
+pulse, against 0.37% (a row's own 1.5% over the square root of sixteen).
+The window leaves out the edge timing of the RWL_R stages. With 30 samples
+at every corner (run [R3]) it read 0.20% (tt), 0.31% (ss_cold), 0.17%
+(ff_hot), 0.27% (sf_cold) and 0.26% (fs_hot), so the row runs at ss_cold and
+at fs_hot, whose runs it shares with the swing row. Run [S3] ran an earlier
+window that closed with the pulse, at ss_cold and sf_cold (0.26% and 0.30%),
+and that window let the current's droop late in the pulse follow the pulse
+width. ``replica_tracking`` holds the replica's charge against sixteen times
+one array row's in the same pulse, without mismatch, within 0.98 to 1.02 at
+every corner. The offsets at
 the corners other than tt come from runs [MS1] and [MS2], which agree where
 both ran. The histograms below are the samples at tt of run [S3].
 
@@ -755,6 +760,13 @@ gives each corner's rates and the counts that carry the misses.
      - 2.041
      - 0.40%
      - 7 (33), 6 (31), 8 (22)
+   * - ss_cold
+     - 0.0168
+     - 0.0104
+     - 0.0132
+     - 1.737
+     - 0.28%
+     - 14 (20), 15 (18), 16 (16)
    * - ff_hot
      - 0.0179
      - 0.0070
@@ -1077,11 +1089,11 @@ Every figure in this datasheet comes from one of the runs below.
        ``signoff/fencol.toml`` and ``signoff/fencol_array.toml``), before
        the read stack was resized and the replica drawn
      - clean clone of 2274150
-   * - R2
+   * - R3
      - ``signoff sim -j 1 signoff/fencol_replica.toml replica_swing
-       --samples 30``, one corner at a time, read current from 0.9 ns after
-       the pulse rises until it falls
-     - daa273f, with the wordline loads before 0d42702
+       --samples 30``, one corner at a time, read current 0.9 to 1.3 ns
+       after the pulse rises
+     - e7c9278, with the wordline loads before 0d42702
    * - R1
      - ``signoff sim -j 4 signoff/fencol_replica.toml replica_swing --corner
        tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30``

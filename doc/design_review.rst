@@ -546,9 +546,9 @@ work, which its cause now guides.
      - The replica's only row measured the pulse generator, which is common
        to the rows and the replica and cancels in the code.
      - moderate
-     - ``replica_own_spread`` judges the sixteen stacks' read current inside
-       the pulse, at the two cold corners where it is largest (0.29% at
-       sf_cold against 0.37%). ``replica_tracking`` judges the replica's
+     - ``replica_own_spread`` judges the sixteen stacks' read current in a
+       window inside the pulse, at ss_cold where it is largest (0.31%
+       against 0.37%) and at fs_hot. ``replica_tracking`` judges the replica's
        charge against sixteen array rows in one pulse at every corner, and
        the short-replica fault fails it.
      - ``signoff/fencol_replica.toml``, ``signoff/fencol.toml``.
