@@ -639,3 +639,41 @@ the lift's coupling through the plate capacitances put the 15.5 threshold
 repair, no lift on plate p and a C_R that tracks the capacitor corner, is
 left to the comparator and DAC work, and the top codes' margin stands as
 recorded.
+
+29. Replica tracking in volts follows the MIM corner
+===================================================
+
+The first replica tracking row compared R's swing with sixteen times one
+array row's step in the same pulse. Without mismatch it read 0.914 at
+ss_cold and 0.969 at ff_hot, because the ratio also carries C_A/C_R, which
+moves with the MIM corner, so no window of 2% either side fitted every
+corner. The code does not see that term, since C_A cancels and C_R is held
+against the reference capacitors. The row now judges the charge that the
+sixteen replica rows take against sixteen times one array row's, 0.987 to
+0.999 over the corners, which every threshold follows in proportion.
+
+30. Port charge from a ringing current
+======================================
+
+The tracking and read-current measures first integrated the current of a
+0 V source at each bitline port. Under the trapezoidal rule that current
+rang by about 20 uA from one time point to the next, which put the charge
+ratio 0.6% off at tt (1.004 against 0.998). Each port's current now charges
+a 1 pF counter through a controlled source, and the counter's voltage is
+read. A counter left free at the start sat at -1906 V at sf_cold with the
+default solver and read a ratio of 0.51, so it is held at zero until 58 ns.
+
+31. Replica's own spread read through the pulse width
+=====================================================
+
+R's swing per ns of pulse spread 0.40% at ff_hot and 0.42% at fs_hot with
+30 samples, above the replica's own 0.37%, because the swing grows only 0.80
+to 0.92 times as fast as the pulse width and keeps part of the generator's
+spread. A fixed read-current window at 61.15 to 61.55 ns read 0.42% at
+ss_cold and moved by up to 0.36% with the time step, and a window that
+closed with the pulse let the current's droop follow the pulse width at
+sf_cold (correlation -0.70). The row now averages the read current from 0.9
+to 1.3 ns after the pulse rises, inside the shortest pulse, which moved by
+0.02% over pulses of 1.28 to 1.44 ns and by at most 0.06% with the time
+step. Adding the counter to the swing deck moved single swing samples by up
+to 1.7 mV, and ``replica_swing_spread`` at fs_hot from 0.0169 to 0.0159.

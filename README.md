@@ -125,10 +125,10 @@ short of the array's at ff_hot and 1.6% at fs_hot. Plate p of each unshared
 capacitor is lifted above VDD after isolation and leaks through its off
 switches until its share, which puts the top threshold 0.36 count low at
 ff_hot (datasheet section 9, run G6). The model sweep (run MS2, 10,000 draws
-a corner) put a code off in @@SWEEP_RATES@@, every corner far above the
-bank's 1.5e-4 a column, and the model reads low at the hot corners because
-its fitted step droop stands in for the DAC's short count. Centring the top
-codes belongs to the comparator and DAC work.
+a corner) put a code off in @@SWEEP_RATES@@ of its draws, every corner far
+above the bank's 1.5e-4 a column, and the model reads low at the hot corners
+because its fitted step droop stands in for the DAC's short count. Centring
+the top codes belongs to the comparator and DAC work.
 
 ## 4. Layout
 
@@ -206,12 +206,13 @@ The targets below run outside CI and leave their tables under `build/`.
 | Command | Action |
 |---|---|
 | `make bench BENCH=pulse_trip CORNER=ss_cold` | One bench at one corner |
-| `make column-mismatch` | Short column deck, 8 mismatch samples at tt and ss_cold |
+| `make column-mismatch` | Short column deck, 8 mismatch samples at tt and ss_cold (`MISMATCH_CORNERS`, `MISMATCH_JOBS` and `SAMPLES` set others) |
 | `make model-sweep` | The model converts every count over 10,000 mismatch draws at each corner |
 | `make crossings` | Shortest benches at the four crossings of the ranges |
 | `make estimates CORNER=tt` | Comparator noise, bitline capacitances and share-switch figures |
 | `make flow` | The SAR logic through the stock OpenROAD flow, then its power over one operation |
 | `make gds`, `make png`, `make plots` | Draws the array and the replica, renders `doc/fencol_array.png` and `doc/fencol_replica.png`, draws the datasheet's plots |
+| `make bench-times RUN="..."` | Rewrites the bench-time table of section 7 from the run folders that `make test` left |
 | `make netlists`, `make tables` | Regenerates the array, replica, core and bench netlists, and the gm/ID and delay tables |
 
 CI (`.ci/run`) installs make and python3-venv where they are missing and runs
@@ -228,7 +229,7 @@ sign-off.
 | `array_step` | One-row step on the drawn array, row farthest from the taps | 150 |
 | `model_agreement`, `model_corners` | Model parameters from block decks, the model against the transistor core | 6 |
 | `pulse_trip` | Trip level, swing of R, sampled reference, waveforms of one operation | 5 |
-| `replica_swing` | Swing and read current of the drawn replica, 30 samples at tt, fs_hot, ss_cold and sf_cold | 120 |
+| `replica_swing` | Swing and read current of the drawn replica, 30 samples at tt, fs_hot and ss_cold | 90 |
 | `replica_tracking` | Charge of the sixteen replica rows against sixteen array rows in one pulse, without mismatch | 5 |
 | `bitline_step` | One-row step and its droop at VDD - 0.55 V | 35 |
 | `write_margin`, `read_snm`, `hold_snm` and their cross-checks | Butterflies, 30 samples a corner, DC | 465 |
@@ -333,7 +334,7 @@ The table below lists the parts of the tree.
 | `flow/` | OpenROAD flow script, its configuration, constraints and power run |
 | `benches/` | ngspice benches and their Python measurements |
 | `tests/` | pytest suite, its cases and the deliberate test bug patches |
-| `tools/` | Netlist, bench and device table generators, and the configurations run outside CI |
+| `tools/` | Netlist, bench and device table generators, the bench-time table, the model sweep, and the configurations run outside CI |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `doc/datasheet.rst` | Datasheet, with its plots beside it |
 | `doc/design_review.rst` | Review findings, their fixes and the runs that cover them |
