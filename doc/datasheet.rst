@@ -774,6 +774,13 @@ gives each corner's rates and the counts that carry the misses.
      - 2.331
      - 3.03%
      - 15 (282), 14 (82), 13 (21)
+   * - sf_cold
+     - 0.0168
+     - 0.0103
+     - 0.0132
+     - 1.828
+     - 0.03%
+     - 12 (3), 8 (2), 10 (1)
    * - fs_hot
      - 0.0205
      - 0.0096
@@ -782,9 +789,10 @@ gives each corner's rates and the counts that carry the misses.
      - 2.79%
      - 15 (239), 14 (83), 13 (44)
 
-Every corner is far above the bank's 1.5e-4 a column. At the hot corners the
-misses sit at counts 12 to 15 and read high, as the low top thresholds
-predict. With the offset alone and the transistors' levels, count 15 would be
+Every corner is above the bank's 1.5e-4 a column, sf_cold by a factor of
+two and the others by 19 to 200. At the hot corners the misses sit at counts
+13 to 15 and read high, as the low top thresholds predict. At tt they sit
+around the first threshold and at ss_cold at the top of the range. With the offset alone and the transistors' levels, count 15 would be
 off in about 14% of columns at ff_hot and 11% at fs_hot by estimate, which the
 16 exact samples of run [X3] make unlikely but do not exclude. The repair of
 the DAC's count belongs to the comparator and DAC work.
