@@ -253,7 +253,10 @@ runs, each as `/usr/bin/time` reported it (CPU time is user plus system).
 
 | Run | Commit | Machine | Wall | CPU |
 |---|---|---|---|---|
-@@CI_TABLE@@
+| S2 | a4eb653 | this kind of 8-core machine, other jobs niced beside it | 1 h 40 min | 351.7 CPU-min |
+| review run (G3 of the review of the landed replica) | 02755d4 | another 8-core machine | 53 min | 211.5 CPU-min |
+| the same, pinned to two cores | 02755d4 | that machine, two cores | 104 min | 194 CPU-min |
+| S3 | 5b3e54f | this machine pinned to two cores (`taskset -c 0,1`), empty HOME, helper jobs on the other six cores | not finished when this line was written | |
 
 The reference for the CPU time is one `column` run at tt of 02755d4 on this
 machine (`make column` on a clean clone, started at the beginning of the work
