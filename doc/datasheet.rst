@@ -533,7 +533,7 @@ given for comparison (run [S1], 0.42/0.15 access device).
      - 0.0027
      - 0.0026
    * - Comparator offset sigma (mV)
-     - @@OFF_TT@@
+     - 2.04
      - 1.74
      - 2.33
      - 1.83
