@@ -789,8 +789,9 @@ gives each corner's rates and the counts that carry the misses.
      - 2.79%
      - 15 (239), 14 (83), 13 (44)
 
-Every corner is above the bank's 1.5e-4 a column, sf_cold by a factor of
-two and the others by 19 to 200. At the hot corners the misses sit at counts
+No code was off by two at any corner. Every corner but sf_cold is above the
+bank's 1.5e-4 a column at 95% confidence, by 19 to 200 times, and sf_cold's
+3 draws in 10,000 cannot decide it (95% bounds 8.2e-5 to 7.8e-4). At the hot corners the misses sit at counts
 13 to 15 and read high, as the low top thresholds predict. At tt they sit
 around the first threshold and at ss_cold at the top of the range. With the offset alone and the transistors' levels, count 15 would be
 off in about 14% of columns at ff_hot and 11% at fs_hot by estimate, which the

@@ -126,8 +126,9 @@ capacitor is lifted above VDD after isolation and leaks through its off
 switches until its share, which puts the top threshold 0.36 count low at
 ff_hot (datasheet section 9, run G6). The model sweep (run MS2, 10,000 draws
 a corner) put a code off in 0.40% of its draws at tt, 0.28% at ss_cold,
-3.03% at ff_hot, 0.03% at sf_cold and 2.79% at fs_hot, every corner above
-the bank's 1.5e-4 a column, and the model reads low at the hot corners
+3.03% at ff_hot, 0.03% at sf_cold and 2.79% at fs_hot, every corner but
+sf_cold above the bank's 1.5e-4 a column at 95% confidence (sf_cold is not
+decided by 10,000 draws), and the model reads low at the hot corners
 because its fitted step droop stands in for the DAC's short count. Centring
 the top codes belongs to the comparator and DAC work.
 
