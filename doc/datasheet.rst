@@ -129,7 +129,7 @@ valid 90.4 ns after the edge that accepts ``start`` at every corner.
    * - 3
      - Evaluate
      - The read pulse opens RWL[i] for each high IN[i] and every replica
-       wordline. The timing bitline ends it, 1.36 to 3.12 ns later.
+       wordline. The timing bitline ends it, 1.39 to 2.92 ns later (run [S3]).
    * - 4
      - Guard
      - The reference capacitors leave R on the falling edge, half a cycle
@@ -163,7 +163,7 @@ towards each other at every share.
 The five corners of the specification are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high RC), ff_hot (1.98 V, 85 C, low RC), sf_cold (1.62 V,
 -40 C) and fs_hot (1.62 V, 85 C). The key parameters over them are given
-below, from the whole sign-off run [S2] with the array and the replica
+below, from the whole sign-off run [S3] with the array and the replica
 extracted and the rest of the core on transistors.
 
 .. list-table::
@@ -178,52 +178,58 @@ extracted and the rest of the core on transistors.
      - Corner of min / max
    * - Operation time, precharge to valid code
      - 90.40
-     - 90.40
+     - 90.41
      - 90.41
      - ns
-     - tt / ff_hot
+     - ss_cold / tt
    * - Energy of the costliest operation of the column bench (core)
-     - 7.95
-     - 9.77
-     - 14.42
+     - 7.72
+     - 9.52
+     - 14.03
      - pJ
      - ss_cold / ff_hot
    * - Energy of the first operation after writing sixteen ones, count 16
-     - 8.35
-     - 10.25
-     - 14.78
+     - 8.09
+     - 9.97
+     - 14.47
      - pJ
-     - ss_cold / ff_hot
+     - fs_hot / ff_hot
    * - Read pulse width
-     - 1.38
-     - 1.86
+     - 1.39
+     - 1.87
      - 2.92
      - ns
      - ff_hot / ss_cold
    * - Full-scale swing of R
-     - 394
-     - 516
-     - 602
+     - 396
+     - 520
+     - 604
      - mV
      - fs_hot / sf_cold
    * - One-row step, ``bitline_step`` without mismatch
      - 26.2
-     - 34.3
-     - 39.9
+     - 34.4
+     - 40.1
      - mV
      - fs_hot / sf_cold
    * - Trip level of the timing bitline
-     - 482
-     - 748
-     - 883
+     - 479
+     - 749
+     - 885
      - mV
      - sf_cold / ff_hot
    * - First SAR threshold
-     - 7.44
+     - 7.43
      - 7.54
-     - 7.57
+     - 7.56
      - counts
      - ff_hot / ss_cold
+   * - Replica charge over sixteen array rows
+     - 0.9859
+     - 0.9977
+     - 0.9988
+     -
+     - sf_cold / fs_hot
 
 The logic's own energy is given apart in section 12. No block holds a
 feedback amplifier or a self-biased circuit, so no stability or start-up run
@@ -234,10 +240,9 @@ Every row of the specification and the project's own rows are listed below
 with the limit, the worst figure, its corner and its source. "Extracted" means
 that the drawn array and the drawn replica are simulated from Magic's
 extraction and the rest of the core from its schematic with estimated wire
-loads. Rows still marked S1 or another earlier run were not yet read from
-run [S2] when this table was written. ``signoff`` prints every
-figure of ``signoff/fencol.toml`` as "on the schematic", because the rest of
-the core is, while each run's ``cells.spice`` holds the extracted array.
+loads. ``signoff`` prints every figure of ``signoff/fencol.toml`` as "on the
+schematic", because the rest of the core is, while each run's
+``cells.spice`` holds both extractions.
 
 .. list-table::
    :header-rows: 1
@@ -253,169 +258,169 @@ the core is, while each run's ``cells.spice`` holds the extracted array.
      - 1 count
      - 0
      - tt
-     - S2
+     - S3
      - extracted
    * - readback of a written pattern
      - 0 bits
      - 0
      - all
-     - S2
+     - S3
      - extracted
    * - conversion, every count 0 to 16
      - 1 count
      - 0
      - all
-     - S2
+     - S3
      - extracted
    * - conversion_exact (stretch)
      - 0 counts
      - 0
      - all
-     - S2
+     - S3
      - extracted
    * - bitline_step_spread, sigma/mean of 30
      - 0.10
-     - 0.0134
+     - 0.0138
      - tt
-     - S2
+     - S3
      - extracted, schematic mismatch
    * - array_step_spread, sigma/mean of 30 a corner
      - 0.10
-     - 0.0205
+     - 0.0201
      - fs_hot
-     - S2
-     - extracted
+     - S3
+     - extracted array
    * - replica_swing_spread, sigma/mean of 30
      - 0.026
-     - 0.0169
+     - 0.0158
      - fs_hot
-     - S2
+     - S3
      - extracted replica
+   * - replica_own_spread, sigma/mean of 30
+     - 0.0037
+     - 0.0030
+     - sf_cold
+     - S3
+     - extracted replica
+   * - replica_tracking
+     - 0.98 to 1.02
+     - 0.9859 to 0.9988
+     - sf_cold, fs_hot
+     - S3
+     - extracted
    * - comparator_offset, sigma of 30
      - 3 mV
      - 2.04 mV
      - tt
-     - S2
+     - S3
      - schematic
    * - hold_snm, lowest of 30 a corner
      - 250 mV min
      - 543 mV
      - sf_cold
-     - S2
+     - S3
      - schematic
    * - operation_time
      - 500 ns
      - 90.41 ns
-     - ff_hot
-     - S2
+     - tt
+     - S3
      - extracted
    * - energy, costliest operation
      - 10 pJ
-     - 9.77 pJ
+     - 9.52 pJ
      - tt
-     - S2
+     - S3
      - extracted
    * - model_agreement
      - 0.5 count
-     - 0.225 count
+     - 0.215 count
      - tt
-     - S2
+     - S3
      - model against extracted
-   * - logic_bench, failures
+   * - logic_bench, logic_reset
      - 0
      - 0
      - none
-     - L1
+     - S3
      - model and RTL
-   * - logic_reset, unknown outputs
-     - 0
-     - 0
-     - none
-     - L1
-     - RTL in Icarus
-   * - logic_setup_slack
+   * - logic_setup_slack, logic_hold_slack
      - 0 ns min
-     - 0.964 ns
+     - 0.964, 0.113 ns
      - slow, fast
-     - F1
-     - routed logic
-   * - logic_hold_slack
-     - 0 ns min
-     - 0.113 ns
-     - slow, fast
-     - F1
+     - S3
      - routed logic
    * - logic_route, violations
      - 0
      - 0
      - none
-     - F1
+     - S3
      - routed logic
    * - column_error_flags, trip_error
      - 0
      - 0
      - all
-     - S2
+     - S3
      - extracted
    * - r_swing
      - 350 to 650 mV
-     - 394 to 602 mV
+     - 396 to 604 mV
      - fs_hot, sf_cold
-     - S2
+     - S3
      - extracted
    * - vref_error
      - -2 to 2%
-     - -0.94%
+     - -0.98%
      - ss_cold
-     - S2
+     - S3
      - extracted
    * - pulse_time
      - 6 ns
      - 2.92 ns
      - ss_cold
-     - S2
+     - S3
      - extracted
    * - comparator_decision, rise and fall
      - 2 ns
      - 1.90 ns
      - fs_hot
-     - S2
+     - S3
      - schematic
    * - step_droop
      - 3%
-     - 0.75%
+     - 0.62%
      - fs_hot
-     - S2
+     - S3
      - extracted
    * - first_threshold
      - 7.35 to 7.65 counts
-     - 7.44 to 7.57
+     - 7.43 to 7.56
      - ff_hot, ss_cold
-     - S2
+     - S3
      - extracted
    * - model_conversion, model's worst error
      - 1 count
      - 0
      - all
-     - S2
+     - S3
      - model
    * - read_snm, lowest of 30 a corner
      - 250 mV min
      - 533 mV
      - sf_cold
-     - S2
+     - S3
      - schematic
    * - write_margin, lowest of 30 a corner
      - 200 mV min
      - 294 mV
      - fs_hot
-     - S2
+     - S3
      - schematic
    * - hold, read and write cross-checks
      - 250, 250, 200 mV min
      - 582, 582, 415 mV
      - sf_cold, sf_cold, fs_hot
-     - S2
+     - S3
      - schematic
 
 
@@ -423,7 +428,7 @@ the core is, while each run's ``cells.spice`` holds the extracted array.
 ===========
 
 The figure below gives the code against the count of matched rows at the five
-corners, from the ``column`` bench of run [S1]. Every count from 0 to 16
+corners, from the ``column`` bench of run [S3]. Every count from 0 to 16
 converts exactly at every corner, including the count-8 word that puts ones
 on every stored zero and the first operation after a write. The written
 template reads back without error through the compute path.
@@ -921,8 +926,8 @@ a 0.5-count limit. The table below gives the model's figures at tt from run
      - Run, source
    * - Largest model-minus-transistor difference, A minus B before a
        decision over its scale, every count and decision (limit 0.5)
-     - 0.264 count
-     - M1, model against extracted array
+     - 0.215 count
+     - S3, model against extracted array and replica
    * - Transistor codes off, every count
      - 0
      - M1, extracted array
@@ -930,11 +935,18 @@ a 0.5-count limit. The table below gives the model's figures at tt from run
      - 0
      - M2, model
 
-The model stands above the transistor core at every decision by 0 to
-0.26 count, about 0.12 count at the first decision, with a step of 0.14 count
+In run [M1] the model stood above the transistor core at every decision by 0
+to 0.26 count, about 0.12 count at the first decision, with a step of 0.14 count
 between counts 7 and 8 at the second. The charge that the share switches take
 as they close and the comparator's input state after a decision are not in
 the model, and neither was checked as the cause.
+
+The model's step droop is fitted from the step between counts 0 and 1, which
+reads smaller than the fifteen steps above it, so the fitted droop is
+negative at every corner while the transistors' step is straight. At the hot
+corners it stands in for the DAC's short count (section 9), and the model
+places count 15 farther from its last threshold than the transistors do. The
+fit is listed in ``signoff/pending``.
 
 12. SAR logic
 =============
@@ -999,7 +1011,7 @@ below gives the figures of runs [L1] and [F1].
      - 22.8 pJ
      - tt Liberty, routed
 
-The logic's energy is stated apart from the analog core's 9.26 pJ, which the
+The logic's energy is stated apart from the analog core's 9.52 pJ (run [S3]), which the
 energy row holds. Flip-flops take 38.5% of it, the clock network with its
 gates 34.6% and the other logic 26.9%. Combinational gates have no delay in
 that simulation, so glitch power is not counted.

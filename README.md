@@ -49,11 +49,11 @@ datasheet).
 | Temperature | -40 | 27 | 85 | C |
 | Count range | 0 | | 16 | counts |
 | Clock | | 100 | | MHz |
-| Operation time, precharge to valid code | 90.40 | 90.40 | 90.41 | ns |
-| Energy of the costliest operation in the column bench | 7.95 | 9.77 | 14.42 | pJ |
-| Read pulse width | 1.38 | 1.86 | 2.92 | ns |
-| Full-scale swing of R | 394 | 516 | 602 | mV |
-| One-row step spread on the drawn array, sigma/mean of 30 | 0.0167 | 0.0167 | 0.0205 | |
+| Operation time, precharge to valid code | 90.40 | 90.41 | 90.41 | ns |
+| Energy of the costliest operation in the column bench | 7.72 | 9.52 | 14.03 | pJ |
+| Read pulse width | 1.39 | 1.87 | 2.92 | ns |
+| Full-scale swing of R | 396 | 520 | 604 | mV |
+| One-row step spread on the drawn array, sigma/mean of 30 | 0.0165 | 0.0171 | 0.0201 | |
 | Drawn array or replica (16 rows and two dummy rows) | | 10.70 x 67.37 | | um |
 | SAR logic energy per operation, routed, tt Liberty | | 22.8 | | pJ |
 | SAR logic area, 342 cells | | 3550 | | um2 |
@@ -62,15 +62,16 @@ datasheet).
 
 The table below holds every row of the specification and the project's own
 rows. Unless another run is named, the figures come from one whole sign-off,
-`.ci/run` on a clean clone of commit a4eb653 (run S2 of the datasheet), which
-ran `signoff run` on `signoff/fencol.toml`, `signoff/fencol_array.toml` and
-`signoff/fencol_replica.toml`. The circuit under `spice/` and `layout/` has
-not changed since. In every bench that holds the array or the replica, both
-are simulated from Magic's extraction of the drawn layout, and the rest of
-the core is schematic with estimated wire loads. Rows marked "schematic" hold
-neither block or judge a block alone. The sign-off's own table calls every
-figure of `signoff/fencol.toml` "on the schematic", because the rest of the
-core is, while each run's `cells.spice` holds both extractions.
+`.ci/run` on a clean clone of commit 5b3e54f pinned to two cores (run S3 of
+the datasheet), which ran `signoff run` on `signoff/fencol.toml`,
+`signoff/fencol_array.toml` and `signoff/fencol_replica.toml`. The circuit
+under `spice/` and `layout/` has not changed since. In every bench that
+holds the array or the replica, both are simulated from Magic's extraction
+of the drawn layout, and the rest of the core is schematic with estimated
+wire loads. Rows marked "schematic" hold neither block or judge a block
+alone. The sign-off's own table calls every figure of `signoff/fencol.toml`
+"on the schematic", because the rest of the core is, while each run's
+`cells.spice` holds both extractions.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -78,17 +79,20 @@ core is, while each run's `cells.spice` holds both extractions.
 | readback | 0 bits | 0 | all | column | extracted array and replica |
 | conversion, every count 0 to 16 | 1 count | 0 | all | column | extracted array and replica |
 | conversion_exact (stretch) | 0 counts | 0 | all | column | extracted array and replica |
-| operation_time | 500 ns | 90.41 ns | ff_hot | column | extracted array and replica |
-| energy, costliest operation of the column bench | 10 pJ | 9.77 pJ | tt | column | extracted array and replica |
-| bitline_step_spread, 30 samples | 0.10 | 0.0134 | tt | bitline_step | extracted array, schematic mismatch |
-| array_step_spread, 30 samples a corner | 0.10 | 0.0205 | fs_hot | array_step | extracted array |
-| replica_swing_spread, 30 samples a corner | 0.026 | 0.0169 | fs_hot | replica_swing | extracted replica |
-| step_droop | 3% | 0.75% | fs_hot | bitline_step | extracted array |
-| first_threshold | 7.35 to 7.65 counts | 7.44 to 7.57 | ff_hot, ss_cold | dac_levels | extracted array and replica |
-| r_swing | 350 to 650 mV | 394 to 602 mV | fs_hot, sf_cold | pulse_trip | extracted array and replica |
-| vref_error | -2 to 2% | -0.94% | ss_cold | pulse_trip | extracted array and replica |
+| operation_time | 500 ns | 90.41 ns | tt | column | extracted array and replica |
+| energy, costliest operation of the column bench | 10 pJ | 9.52 pJ | tt | column | extracted array and replica |
+| first_threshold | 7.35 to 7.65 counts | 7.43 to 7.56 | ff_hot, ss_cold | column | extracted array and replica |
+| column_error_flags | 0 | 0 | all | column | extracted array and replica |
+| bitline_step_spread, 30 samples | 0.10 | 0.0138 | tt | bitline_step | extracted array, schematic mismatch |
+| array_step_spread, 30 samples a corner | 0.10 | 0.0201 | fs_hot | array_step | extracted array |
+| replica_swing_spread, 30 samples a corner | 0.026 | 0.0158 | fs_hot | replica_swing | extracted replica |
+| replica_own_spread, 30 samples a corner | 0.0037 | 0.0031 (R3) | ss_cold | replica_swing | extracted replica |
+| replica_tracking | 0.98 to 1.02 | 0.9859 to 0.9988 | sf_cold, fs_hot | replica_tracking | extracted array and replica |
+| step_droop | 3% | 0.62% | fs_hot | bitline_step | extracted array |
+| r_swing | 350 to 650 mV | 396 to 604 mV | fs_hot, sf_cold | pulse_trip | extracted array and replica |
+| vref_error | -2 to 2% | -0.98% | ss_cold | pulse_trip | extracted array and replica |
 | pulse_time | 6 ns | 2.92 ns | ss_cold | pulse_trip | extracted array and replica |
-| trip_error, column_error_flags | 0 | 0 | all | pulse_trip, column | extracted array and replica |
+| trip_error | 0 | 0 | all | pulse_trip | extracted array and replica |
 | comparator_offset, sigma of 30 | 3 mV | 2.04 mV | tt | comparator_offset | schematic |
 | hold_snm, lowest of 30 a corner | 250 mV min | 543 mV | sf_cold | hold_snm | schematic |
 | hold_snm_cross_check | 250 mV min | 582 mV | sf_cold | hold_snm_noise | schematic |
@@ -97,22 +101,27 @@ core is, while each run's `cells.spice` holds both extractions.
 | write_margin, lowest of 30 a corner | 200 mV min | 294 mV | fs_hot | write_margin | schematic |
 | write_margin_cross_check | 200 mV min | 415 mV | fs_hot | write_margin_noise | schematic |
 | comparator_decision, rise and fall | 2 ns | 1.90 ns | fs_hot | comparator_delay | schematic |
-| model_agreement | 0.5 count | 0.225 count | tt | model_agreement | model against extracted array and replica |
+| model_agreement | 0.5 count | 0.215 count | tt | model_agreement | model against extracted array and replica |
 | model_conversion, model_conversion_exact (stretch) | 1 count, 0 counts | 0 | all | model_corners | model |
-| logic_bench, logic_reset | 0 | 0 | none | sar_logic (L1) | RTL and model in Icarus |
-| logic_setup_slack, logic_hold_slack | 0 ns min | 0.964, 0.113 ns | slow, fast | sar_flow (F1) | routed logic |
-| logic_route | 0 | 0 | none | sar_flow (F1) | routed logic |
+| logic_bench, logic_reset | 0 | 0 | none | sar_logic | RTL and model in Icarus |
+| logic_setup_slack, logic_hold_slack | 0 ns min | 0.964, 0.113 ns | slow, fast | sar_flow | routed logic |
+| logic_route | 0 | 0 | none | sar_flow | routed logic |
 
 Every count from 0 to 16 converts exactly at all five corners, so the stretch
-row `conversion_exact` is met. With both blocks extracted and a 0.84/0.30
-access device, `array_step_spread` is under 0.03 at every corner (0.043 to
-0.063 before the resize). The column bench's costliest operation takes
-9.77 pJ at tt, but the first operation after writing sixteen ones with every
-input high takes 10.25 pJ (`pulse_trip` operation 0), above the 10 pJ row,
-and that pattern is not in the column bench. It stands in `signoff/pending`
-for the energy work. The costliest operation takes 14.42 pJ at ff_hot, where
-the specification does not state energy. The SAR logic takes 22.8 pJ an
-operation at tt on its own (F1), which the energy row does not hold. No block
+row `conversion_exact` is met. `array_step_spread` is 0.0165 to 0.0201 over
+the corners. The column bench's costliest operation takes 9.52 pJ at tt,
+down from 9.77 pJ in run S2 since the row driver's wordline loads no longer
+count the wire that the extractions carry (G7 of the design review). The
+first operation after writing sixteen ones with every input high, a pattern
+that the column bench does not hold, takes 9.97 pJ at tt (`pulse_trip`
+operation 0), 0.3% under the 10 pJ row, and stands in `signoff/pending` for
+the energy work. The costliest operation takes 14.03 pJ at ff_hot, where the
+specification does not state energy. The SAR logic takes 22.8 pJ an
+operation at tt on its own (F1), which the energy row does not hold. Run S3
+judged `replica_own_spread` with an earlier window that closed with the
+pulse, at ss_cold and sf_cold (0.0026 and 0.0030). The landed row averages
+the read current from 0.9 to 1.3 ns after the pulse rises, at ss_cold and
+fs_hot, where it read 0.0031 and 0.0026 in run R3 of the datasheet. No block
 holds a feedback amplifier or a self-biased circuit, so no stability or
 start-up run applies. CI prints `signoff/pending`.
 
