@@ -252,7 +252,41 @@ folders that `make test` leaves, and says so in its first line. It sums the
 time that ngspice prints for each of its runs.
 
 <!-- bench-times begin: written by tools/bench_times.py -->
+The table below is written by `tools/bench_times.py` from the run folders of run S3 (`.ci/run` on a clean clone of 5b3e54f pinned to two cores). It sums the times that ngspice prints, over every run of each bench and each planted fault, in minutes.
+
+| Configuration | Bench or fault | Runs | Analysis (min) | Elapsed (min) |
+|---|---|---|---|---|
+| fencol | column | 5 | 133.7 | 134.4 |
+| fencol | bitline_step | 35 | 7.3 | 8.3 |
+| fencol | model_agreement | 4 | 7.9 | 8.0 |
+| fencol | fault comparator_short_pair | 30 | 6.5 | 6.7 |
+| fencol | model_corners | 15 | 6.4 | 6.6 |
+| fencol | write_margin | 150 | 4.9 | 5.9 |
+| fencol | comparator_offset | 30 | 5.5 | 5.6 |
+| fencol | pulse_trip | 5 | 4.2 | 4.4 |
+| fencol | read_snm | 150 | 2.4 | 3.2 |
+| fencol | hold_snm | 150 | 0.9 | 1.6 |
+| fencol | write_margin_noise | 5 | 0.9 | 0.9 |
+| fencol | replica_tracking | 5 | 0.5 | 0.7 |
+| fencol | fault replica_short_stack | 5 | 0.4 | 0.6 |
+| fencol | read_snm_noise | 5 | 0.5 | 0.5 |
+| fencol | hold_snm_noise | 5 | 0.1 | 0.2 |
+| fencol | comparator_delay | 5 | 0.1 | 0.1 |
+| fencol_array | array_step | 150 | 89.7 | 104.3 |
+| fencol_replica | replica_swing | 120 | 85.6 | 97.4 |
+| fencol | total | 604 | 182.2 | 187.7 |
+| fencol_array | total | 150 | 89.7 | 104.3 |
+| fencol_replica | total | 120 | 85.6 | 97.4 |
+| all | total | 874 | 357.5 | 389.4 |
+
+Runs that printed no time, counted as none: model_agreement (fencol): 2 of 4; model_corners (fencol): 10 of 15.
 <!-- bench-times end -->
+
+ngspice prints the wall time of each run, and in run S3 up to six runs
+shared the two cores, so the table sums to about 1.8 times the 194.3
+CPU-minutes that `/usr/bin/time` measured for the whole run. It still gives
+each bench's share. The model benches' capacitance decks end in a control
+block that prints no time.
 
 ### 7.1 CI's time
 
@@ -266,12 +300,19 @@ runs, each as `/usr/bin/time` reported it (CPU time is user plus system).
 | S2 | a4eb653 | this kind of 8-core machine, other jobs niced beside it | 1 h 40 min | 351.7 CPU-min |
 | review run (G3 of the review of the landed replica) | 02755d4 | another 8-core machine | 53 min | 211.5 CPU-min |
 | the same, pinned to two cores | 02755d4 | that machine, two cores | 104 min | 194 CPU-min |
-| S3 | 5b3e54f | this machine pinned to two cores (`taskset -c 0,1`), empty HOME, helper jobs on the other six cores | not finished when this line was written | |
+| S3 | 5b3e54f | this machine pinned to two cores (`taskset -c 0,1`), empty HOME, other jobs on the other six cores | 1 h 41 min 50 s | 194.3 CPU-min (user 11370 s, system 287 s) |
 
 The reference for the CPU time is one `column` run at tt of 02755d4 on this
 machine (`make column` on a clean clone, started at the beginning of the work
 beside other jobs): 1494 CPU-seconds (ngspice printed 1515 s elapsed), so
-nine times it is 224 CPU-minutes.
+nine times it is 224 CPU-minutes. Run S3 took 194.3 CPU-minutes, 7.8 times
+that run and 45% less than run S2's 351.7, and every configuration printed
+SIGNOFF PASS. Its wall time on two cores, 101.8 minutes, is 1.8 minutes over
+the 100-minute target and inside CI's 120. The column's five runs set the
+length, since `signoff/fencol.toml` takes about two thirds of the CPU time
+and its five whole-core runs share the two cores with the sample runs of the
+other configurations. Six other jobs ran on the remaining cores throughout,
+so the run is a loaded figure.
 
 ### 7.2 Solver options
 
