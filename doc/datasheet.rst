@@ -449,7 +449,7 @@ margin adds the write bitlines driven to either data value. The write margin
 is the smallest square in the old state's half of the write-mode butterfly
 with the real write driver, for both data values. The table below gives the
 lowest of 30 mismatch samples at each corner, in mV, on the schematic cell,
-from run [S1].
+from run [S3], with the butterflies swept in 2 mV steps.
 
 .. list-table::
    :header-rows: 1
@@ -470,18 +470,18 @@ from run [S1].
      - 618
      - 582
    * - Read SNM (250)
-     - 658
-     - 621
-     - 649
-     - 528
-     - 614
+     - 653
+     - 626
+     - 644
+     - 533
+     - 613
      - 582
    * - Write margin (200)
-     - 572
-     - 562
-     - 564
-     - 588
-     - 283
+     - 565
+     - 558
+     - 558
+     - 597
+     - 294
      - 415
 
 The butterfly of the lowest hold sample is shown below. The low pull-up ratio
@@ -1174,4 +1174,4 @@ device to the circuit. The circuit under ``spice/`` and ``layout/`` is the
 same in runs S2 and X2 (b27b579 on). Runs S1, B1, P1, E1, X1, C1, C2, FR1, M1, M2 and MS1 describe
 the earlier circuit, with the 0.42/0.15 access device, the array's RBLB held
 at VDD and the replica schematic, and are kept for comparison. The plots are drawn by ``doc/plots.py`` (``make plots``) from the
-run folders of [S1], with the waveforms of [P1].
+run folders of [S3].
