@@ -150,7 +150,7 @@ the select and data it was opened with are held for half a cycle past its
 close, so ``wen`` may stay high over a whole template load.
 
 The figure below shows one operation at count 16 at tt (``pulse_trip``, run
-[P1] of section 14). A falls sixteen steps and R its full-scale swing during
+[S3] of section 14). A falls sixteen steps and R its full-scale swing during
 the pulse, T crosses its trip level and ends the pulse, and A and B move
 towards each other at every share.
 
@@ -1038,8 +1038,10 @@ table below gives each slip and the check that catches it.
        every row 3.50 um long instead of 4.00 um, and its schematic
        describes that stale cell, so LVS still matches. The replica draws
        more current than the array.
-     - ``first_threshold`` (``dac_levels``) on the extracted replica, 8.27
-       counts at tt and 8.34 at ss_cold against 7.35 to 7.65 (run [S2])
+     - ``replica_tracking`` on the extracted array and replica, 1.072 to
+       1.100 at the five corners against 0.98 to 1.02 (run [S3]). The
+       model's ``r_swing_mv`` at tt moves from 516 to 563 mV and its codes
+       are no longer exact.
    * - ``comparator_short_pair``
      - The comparator's input pair is left at 0.15 um instead of 1 um.
      - ``comparator_offset``, 4.27 mV sigma at tt against 3 mV
@@ -1048,10 +1050,12 @@ table below gives each slip and the check that catches it.
        decision at count 0 reads 31.
      - ``logic_bench`` (``sar_logic``), 2 failures
 
-In run [S2] the short replica stack moved ``first_threshold`` to 8.27
-counts at tt and 8.34 at ss_cold, and the open read contact failed LVS of
-the array. CI runs every fault in every whole sign-off, and the verdict of
-run [S2] on the faults is given in the README.
+In run [S3] every fault was caught: the short replica stack by
+``replica_tracking`` at all five corners, the short input pair by
+``comparator_offset`` (4.28 mV), the dropped clamp by ``logic_bench`` (2
+failures) and the open read contact by LVS of the array. Before the
+tracking row, the short replica stack moved ``first_threshold`` to 8.27
+counts at tt in run [S2].
 
 14. Runs
 ========
