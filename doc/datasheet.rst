@@ -1039,9 +1039,9 @@ table below gives each slip and the check that catches it.
        describes that stale cell, so LVS still matches. The replica draws
        more current than the array.
      - ``replica_tracking`` on the extracted array and replica, 1.072 to
-       1.100 at the five corners against 0.98 to 1.02 (run [S3]). The
-       model's ``r_swing_mv`` at tt moves from 516 to 563 mV and its codes
-       are no longer exact.
+       1.100 at the five corners against 0.98 to 1.02 (run [S3]). In
+       ``model_corners`` at tt on a patched copy at d22b454 the model's
+       swing of R moved from 516 to 563 mV and one code went off.
    * - ``comparator_short_pair``
      - The comparator's input pair is left at 0.15 um instead of 1 um.
      - ``comparator_offset``, 4.27 mV sigma at tt against 3 mV
