@@ -240,7 +240,7 @@ sign-off.
 | `array_step` | One-row step on the drawn array, row farthest from the taps | 150 |
 | `model_agreement`, `model_corners` | Model parameters from block decks, the model against the transistor core | 6 |
 | `pulse_trip` | Trip level, swing of R, sampled reference, waveforms of one operation | 5 |
-| `replica_swing` | Swing and read current of the drawn replica, 30 samples at tt, fs_hot and ss_cold | 90 |
+| `replica_swing` | Swing and read current of the drawn replica, 30 samples at tt, fs_hot and ss_cold | 90 (120 in run S3, with sf_cold) |
 | `replica_tracking` | Charge of the sixteen replica rows against sixteen array rows in one pulse, without mismatch | 5 |
 | `bitline_step` | One-row step and its droop at VDD - 0.55 V | 35 |
 | `write_margin`, `read_snm`, `hold_snm` and their cross-checks | Butterflies, 30 samples a corner, DC | 465 |
