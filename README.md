@@ -121,7 +121,11 @@ operation at tt on its own (F1), which the energy row does not hold. Run S3
 judged `replica_own_spread` with an earlier window that closed with the
 pulse, at ss_cold and sf_cold (0.0026 and 0.0030). The landed row averages
 the read current from 0.9 to 1.3 ns after the pulse rises, at ss_cold and
-fs_hot, where it read 0.0031 and 0.0026 in run R3 of the datasheet. No block
+fs_hot, where it read 0.0031 and 0.0026 in run R3 of the datasheet. A
+`signoff run signoff/fencol_replica.toml` on a clean clone of the final
+commit (8 cores, 130 s wall, 14.6 CPU-minutes) printed SIGNOFF PASS with
+0.0028 at ss_cold and 0.0026 at fs_hot for this row and 0.0136 to 0.0161 for
+the swing row. No block
 holds a feedback amplifier or a self-biased circuit, so no stability or
 start-up run applies. CI prints `signoff/pending`.
 
